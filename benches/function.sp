@@ -1,0 +1,18 @@
+* function: whole Okaref circuit, carries, ramp and full-scale steps at 10 MS/s
+
+* ----------------------------------------------------------------------------
+* Circuit and stimulus
+* ----------------------------------------------------------------------------
+.include $ROOT/benches/macro.inc
+.include $ROOT/build/stimulus/function.cir
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(outp) v(outn) v(xdut.xcore.xhi4_0.drain)
+run
+wrdata function.txt v(outp) v(outn) v(xdut.xcore.xhi4_0.drain)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Okaref measurement, trim and build helpers."""

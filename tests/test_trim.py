@@ -1,0 +1,156 @@
+# ----------------------------------------------------------------------------
+# test_trim.py: known answers and refusals of the trim procedure
+# ----------------------------------------------------------------------------
+import itertools
+import math
+
+import numpy as np
+import pytest
+
+from okaref import trim
+from okaref.trim import Reading, TrimError
+
+HOT_FACTOR_PTAT = (trim.HOT_C + 273.15) / (trim.COLD_C + 273.15)
+HOT_FACTOR_CTAT = 1 - 1.2e-3 * (trim.HOT_C - trim.COLD_C) / 0.68
+
+
+def part_for(r0_code, r12_code, offset_mv=0.0):
+    """A synthetic part whose best codes are r0_code and r12_code.
+
+    Full scale is P/R0 + V/R1 + offset, with a PTAT P and a CTAT V chosen so
+    that the given codes hit 511.5 mV at 27 C and the target slope exactly.
+    """
+    r0 = trim.r0_segments(r0_code)
+    r1 = trim.r1_segments(r12_code)
+    hot_target = trim.TARGET_MV * (1 + trim.TARGET_SLOPE_PPM * 1e-6 * (trim.HOT_C - trim.COLD_C))
+    matrix = np.array([[1.0, 1.0], [HOT_FACTOR_PTAT, HOT_FACTOR_CTAT]])
+    ptat, ctat = np.linalg.solve(matrix, [trim.TARGET_MV - offset_mv, hot_target - offset_mv])
+
+    def full_scale(temp, i, j):
+        hot = temp == trim.HOT_C
+        p = ptat * r0 * (HOT_FACTOR_PTAT if hot else 1.0)
+        v = ctat * r1 * (HOT_FACTOR_CTAT if hot else 1.0)
+        return offset_mv + p / trim.r0_segments(i) + v / trim.r1_segments(j)
+
+    return full_scale
+
+
+def readings(full_scale):
+    return [Reading(t, i, j, full_scale(t, i, j)) for t, i, j in trim.readings_needed()]
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("codes", [(0, 0), (0, 31), (15, 0), (15, 31), (8, 16), (3, 27)])
+def test_known_answer(codes):
+    result = trim.solve(readings(part_for(*codes)))
+    assert (result.r0_code, result.r12_code) == codes
+    assert result.full_scale_mv == pytest.approx(trim.TARGET_MV, abs=1e-6)
+    assert result.slope_ppm == pytest.approx(trim.TARGET_SLOPE_PPM, abs=1e-6)
+
+
+def test_constant_term_is_fitted():
+    # an offset that A/R0 + B/R1 alone would misread as a conductance change
+    part = part_for(2, 29, offset_mv=-20.0)
+    result = trim.solve(readings(part))
+    assert (result.r0_code, result.r12_code) == (2, 29)
+
+
+def test_prediction_matches_part_at_every_code():
+    part = part_for(5, 9)
+    table = {(t, i, j): part(t, i, j) for t, i, j in trim.readings_needed()}
+    cold = trim.fit(table, trim.COLD_C)
+    for i, j in itertools.product((0, 7, 15), (0, 16, 31)):
+        assert trim.predict(cold, i, j) == pytest.approx(part(trim.COLD_C, i, j), abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Order of readings
+# ----------------------------------------------------------------------------
+
+def test_order_of_readings_does_not_matter():
+    taken = readings(part_for(11, 4))
+    forward = trim.solve(taken)
+    backward = trim.solve(list(reversed(taken)))
+    assert forward == backward
+    assert (forward.r0_code, forward.r12_code) == (11, 4)
+
+
+def test_unequal_slopes_pick_the_nearer_in_both_orders():
+    # two parts differing only in their hot readings pick different codes
+    steep = readings(part_for(4, 20))
+    shallow = readings(part_for(12, 20))
+    a = trim.solve(steep)
+    b = trim.solve(shallow)
+    assert (a.r0_code, b.r0_code) == (4, 12)
+    assert trim.solve(steep[::-1]).r0_code == 4
+    assert trim.solve(shallow[::-1]).r0_code == 12
+
+
+# ----------------------------------------------------------------------------
+# Refusals
+# ----------------------------------------------------------------------------
+
+def test_missing_reading_fails():
+    taken = readings(part_for(8, 16))
+    for index in range(len(taken)):
+        with pytest.raises(TrimError, match="missing"):
+            trim.solve(taken[:index] + taken[index + 1:])
+
+
+def test_repeated_reading_fails():
+    taken = readings(part_for(8, 16))
+    with pytest.raises(TrimError, match="repeated"):
+        trim.solve(taken + [taken[0]])
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), "511.5x", None])
+def test_garbled_reading_fails(bad):
+    taken = readings(part_for(8, 16))
+    taken[2] = Reading(taken[2].temp_c, taken[2].r0_code, taken[2].r12_code, bad)
+    with pytest.raises(TrimError):
+        trim.solve(taken)
+
+
+def test_implausible_reading_fails():
+    taken = readings(part_for(8, 16))
+    taken[0] = Reading(taken[0].temp_c, taken[0].r0_code, taken[0].r12_code, 0.0)
+    with pytest.raises(TrimError, match="implausible"):
+        trim.solve(taken)
+
+
+def test_hot_reading_far_from_cold_fails():
+    taken = readings(part_for(8, 16))
+    hot = [k for k, r in enumerate(taken) if r.temp_c == trim.HOT_C][0]
+    r = taken[hot]
+    taken[hot] = Reading(r.temp_c, r.r0_code, r.r12_code, r.full_scale_mv * 1.05)
+    with pytest.raises(TrimError, match="implausible"):
+        trim.solve(taken)
+
+
+def test_probe_moving_the_wrong_way_fails():
+    taken = readings(part_for(8, 16))
+    middle = {r.temp_c: r.full_scale_mv for r in taken if (r.r0_code, r.r12_code) == trim.MIDDLE}
+    for probe in ((trim.PROBE_R0, trim.MIDDLE[1]), (trim.MIDDLE[0], trim.PROBE_R12)):
+        # mirror the probe about the middle reading at both temperatures
+        swapped = [Reading(r.temp_c, r.r0_code, r.r12_code, 2 * middle[r.temp_c] - r.full_scale_mv)
+                   if (r.r0_code, r.r12_code) == probe else r for r in taken]
+        with pytest.raises(TrimError, match="wrong way"):
+            trim.solve(swapped)
+
+
+def test_unexpected_reading_fails():
+    taken = readings(part_for(8, 16))
+    taken[0] = Reading(40.0, taken[0].r0_code, taken[0].r12_code, taken[0].full_scale_mv)
+    with pytest.raises(TrimError):
+        trim.solve(taken)
+
+
+def test_part_out_of_range_fails():
+    part = part_for(8, 16)
+    taken = [Reading(r.temp_c, r.r0_code, r.r12_code, r.full_scale_mv * 1.12)
+             for r in readings(part)]
+    with pytest.raises(TrimError, match="no code pair"):
+        trim.solve(taken)
