@@ -41,7 +41,10 @@ stimulus: okaref/stimulus.py
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/okaref.toml
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "---- signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 

@@ -3,34 +3,32 @@
 * ----------------------------------------------------------------------------
 * Circuit
 * ----------------------------------------------------------------------------
-.include $ROOT/benches/analog.inc
+.include $ROOT/cells/okaref_reference.spice
+
+XREF   vdd 0 vbp vbc t0_0 t0_1 t0_2 t0_3 t12_0 t12_1 t12_2 t12_3 t12_4  okaref_reference
+XCORE  vdd 0 0 vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn  okaref_core
 
 * ----------------------------------------------------------------------------
-* Supplies and middle trim codes
+* Middle trim codes, 8 and 16, at the shifted level
 * ----------------------------------------------------------------------------
-VDD    vdd    0  {vdd}
-VDDD   vddd   0  {vddd}
-VT00   tr0_0  0  0
-VT01   tr0_1  0  0
-VT02   tr0_2  0  0
-VT03   tr0_3  0  {vddd}
-VT120  tr12_0 0  0
-VT121  tr12_1 0  0
-VT122  tr12_2 0  0
-VT123  tr12_3 0  0
-VT124  tr12_4 0  {vddd}
+BT00   t0_0   0  V = 0
+BT01   t0_1   0  V = 0
+BT02   t0_2   0  V = 0
+BT03   t0_3   0  V = v(vdd)
+BT120  t12_0  0  V = 0
+BT121  t12_1  0  V = 0
+BT122  t12_2  0  V = 0
+BT123  t12_3  0  V = 0
+BT124  t12_4  0  V = v(vdd)
 
 * ----------------------------------------------------------------------------
-* Codes: a DC sweep of the index steps through the code list
+* Supply ramp and codes, both on one swept index
 * ----------------------------------------------------------------------------
 .include $ROOT/build/stimulus/linearity.cir
 
-* operating-point guesses; without them Newton can wander into a failed gmin stepping
-.nodeset v(vbp)={vdd-2.24} v(vbc)={vdd-2.85} v(xref.va)=0.675 v(xref.vb)=0.675
-
 .control
 set num_threads=1
-option reltol=1e-5 vntol=1e-7
+
 save v(outp) v(outn)
 run
 wrdata linearity.txt v(outp) v(outn)

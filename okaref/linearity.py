@@ -19,10 +19,13 @@ from okaref import measure, stimulus
 def evaluate(path):
     data = measure.read_columns(path, 4)
     codes = stimulus.LINEARITY_CODES
-    if data.shape[0] != len(codes):
-        raise measure.MeasureError(f"{path}: {data.shape[0]} points, expected {len(codes)}")
-    outp = data[:, 1]
-    outn = data[:, 3]
+    index = data[:, 0]
+    first = stimulus.DC_RAMP
+    held = np.nonzero((index > first - 0.5) & (np.abs(index - np.round(index)) < 1e-6))[0]
+    if held.size != len(codes) or not np.allclose(index[held], first + np.arange(len(codes))):
+        raise measure.MeasureError(f"{path}: {held.size} held codes, expected {len(codes)}")
+    outp = data[held, 1]
+    outn = data[held, 3]
 
     measured = dict(zip(codes, outp))
     weights = [measured[2 ** k] - measured[0] for k in range(10)]

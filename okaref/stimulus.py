@@ -85,16 +85,30 @@ def sources(codes, hold=1):
     return "\n".join(lines) + "\n"
 
 
+DC_STEP = 0.02
+DC_RAMP = 1
+
+
 def dc_sources(codes):
-    """Bit sources that follow a swept index through the code list."""
-    lines = ["VINDEX index  0  0"]
+    """Supply and bit sources that follow one swept index.
+
+    The index ramps VDD from 0 to its value between 0 and DC_RAMP, so the
+    sweep starts from an operating point that always converges. Code k of
+    the list is then held at index DC_RAMP + k, and the bit lines move
+    linearly between codes, so every point is a short continuation of the
+    one before. Steps of a fiftieth keep Newton from failing into gmin
+    stepping, which costs as much as 50 points.
+    """
+    lines = ["VINDEX index  0  0",
+             f"BVDD   vdd    0  V = {{vdd}} * min(max(v(index) / {DC_RAMP}, 0), 1)"]
     for bit in range(10):
-        terms = [f"(v(index) > {k - 0.5} && v(index) < {k + 0.5})"
-                 for k, code in enumerate(codes) if (code >> bit) & 1]
-        level = " || ".join(terms) if terms else "0"
-        lines += [f"BB{bit}    b{bit}_s  0  V = vddd * (({level}) ? 1 : 0)",
-                  f"RB{bit}    b{bit}_s  b{bit}  {SOURCE_OHMS}"]
-    lines.append(f".dc vindex 0 {len(codes) - 1} 1")
+        points = [(0, (codes[0] >> bit) & 1)]
+        points += [(DC_RAMP + k, (code >> bit) & 1) for k, code in enumerate(codes)]
+        table = ", ".join(f"{x}, {y}" for x, y in points)
+        line = f"lo{bit}" if bit < 5 else f"hi{bit - 5}"
+        lines += [f"BB{bit}    b{bit}_s  0  V = v(vdd) * pwl(v(index), {table})",
+                  f"RB{bit}    b{bit}_s  {line}  {SOURCE_OHMS}"]
+    lines.append(f".dc vindex 0 {DC_RAMP + len(codes) - 1} {DC_STEP}")
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,127 @@
+=========================
+Okaref design review
+=========================
+
+1 Scope
+=======
+
+The architecture was reviewed by reading, before any circuit was drawn, against
+the specification and its locked limits. Each finding below was worked as a
+concrete case at the worst corner. The plan was changed where the case held,
+and no limit was eased. A second review of the plan added cases S1 and S2.
+
+2 Findings
+==========
+
+The following table lists each failing case, its severity, the change or the
+reason for none, and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The zero-TC ratio assumed dVBE/dT = -1.8 mV/K. The kit's npn13G2 gives
+       about -1.2 mV/K, so R1/R0 = 10 leaves about +480 ppm/C before trim.
+     - serious
+     - R0 and R1 set on the kit. The typical corner gives 13.7 segments for R0
+       and 104.5 for R1 at the middle codes (R1/R0 = 7.6).
+     - drift row at every corner and sample; the trim bench prints the
+       untrimmed 27 to 85 C slope
+   * - R2
+     - One Q1 against eight Q2 gives sigma(dVBE) of 2.8 mV, a 5 % PTAT error,
+       beyond the trim range.
+     - serious
+     - Q1 and Q2 are 8 and 64 separate npn13G2 instances. trim_r0 spans
+       -18 % to +16 % of R0.
+     - full_scale, full_scale_untrimmed and drift rows over 10 samples
+   * - R3
+     - Full scale is linear in the conductances, not in the codes. A fit of
+       local slopes misses by up to 3.3 mV at the trim ends.
+     - serious
+     - The procedure fits FS = C + A/R0(i) + B/R1(j) with R0 and R1 from the
+       segment counts.
+     - known-answer tests at both ends of both trims
+   * - R4
+     - Holding full scale within 0.74 mV leaves up to 12.5 ppm/C of slope.
+     - minor
+     - Code pairs within 1.2 mV are kept and the slope nearest the target is
+       taken.
+     - procedure tests; drift row
+   * - R5
+     - Below the diode knee the amplifier sees only its offset, so with one
+       sign the zero-current state holds up to 40 to 50 % of IBG.
+     - serious
+     - The injector feeds va alone and is released when a replica stack
+       carries 64 to 86 % of its final current over the corners.
+     - startup row; startup_mismatch row over 5 samples at slow
+   * - R6
+     - A dead reference printed 0 us and 0 LSB.
+     - serious
+     - The function figure adds the span's excess over the 5 % window. The
+       start-up figure is the run length when the final full scale lies
+       outside that window.
+     - measurement tests with a flat trace and a half span
+   * - R7
+     - The trim was verified at the corner's supply only, and the model at the
+       bench temperature.
+     - serious
+     - The trim bench sweeps temperature at 3.0 and 3.6 V and VDD at 27 C.
+       The model bench is not built yet.
+     - trim bench; model row pending
+   * - R8
+     - A series injection at the amplifier output, the loop's high-impedance
+       node, overstates the phase margin.
+     - serious
+     - Middlebrook's double injection at that node, with both arrays on vbp.
+     - loop row; the closed-loop step check is not run yet
+   * - R9
+     - A 10 um unit source gives sigma(I)/I of 0.24 %, so sigma(DNL) at the
+       511 to 512 carry is 0.5 LSB.
+     - serious
+     - Each unit source is two series 10 um devices. A 150-sample run of one
+       unit gave 0.119 %.
+     - dnl row over 30 samples at every corner
+   * - R10
+     - CI ran over its time aim.
+     - serious
+     - Linearity at the middle trim codes, faults aimed at short rows,
+       selft = 0.
+     - measured CPU time of each bench in the datasheet
+   * - R11
+     - A switch crossing just above threshold lets a unit's drain float.
+     - minor
+     - Skewed drivers make both edges make-before-break. The crossing is
+       2.36 V at ss, -40 C and 3.0 V, against 1.09 V needed.
+     - function bench prints a unit's drain excursion at 511 to 512
+   * - R12
+     - The level shifter's worst case (3.6 V, VDDD 1.08 V, ss, -40 C) was in
+       no corner.
+     - minor
+     - Sized at that point. Its delays there are 1.10 and 0.83 ns.
+     - crossing runs outside CI, not yet repeated as a listed case
+   * - R13
+     - Q2 runs below the stated VBE range of the npn card (0.54 V at 85 C).
+     - minor
+     - None. The card's Gummel data start at 0.3 V.
+     - datasheet operating conditions
+   * - S1
+     - Capacitance-only extraction drops the wire resistance in RL. About
+       2.6 Ohm of wire makes the 31 to 32 step RL - 30 r, near zero.
+     - serious
+     - Not built yet. The layout must compute the resistance of the RL links,
+       the network returns and the array supply from drawn squares and vias
+       and add it to the extracted netlist of the linearity bench.
+     - pending row of the layout
+   * - S2
+     - A + B alone misses the shift of VBE with R0, so a code accepted at
+       -1.2 mV can lie at -2.2 mV.
+     - serious
+     - The fit has a constant term C, which the three readings at each
+       temperature determine.
+     - procedure test of the constant term; full_scale row

@@ -1,0 +1,166 @@
+# ----------------------------------------------------------------------------
+# test_posts.py: bench posts on synthetic data files
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from okaref import function, linearity, loop, measure, settling, startup, stimulus
+
+LSB = 0.5e-3
+TAU = 6e-9
+
+
+def staircase(loads, time, gain=1.0, tau=TAU):
+    """An output that settles exponentially to code x LSB after each load."""
+    value = np.zeros_like(time)
+    level = 0.0
+    for index, (edge, code) in enumerate(loads):
+        end = loads[index + 1][0] if index + 1 < len(loads) else time[-1] + 1
+        window = (time >= edge) & (time < end)
+        target = gain * code * LSB
+        value[window] = target + (level - target) * np.exp(-(time[window] - edge) / tau)
+        level = target
+    return value
+
+
+def write_waves(path, time, columns):
+    rows = np.column_stack([item for column in columns for item in (time, column)])
+    np.savetxt(path, rows)
+
+
+# ----------------------------------------------------------------------------
+# function
+# ----------------------------------------------------------------------------
+
+def function_file(tmp_path, gain=1.0):
+    loads = stimulus.schedule(stimulus.FUNCTION_CODES)
+    time = np.arange(0, loads[-1][0] + stimulus.PERIOD_S, 0.5e-9)
+    outp = staircase(loads, time, gain)
+    outn = gain * 1023 * LSB - outp
+    path = tmp_path / "function.txt"
+    write_waves(path, time, [outp, outn, np.full_like(time, 0.27)])
+    return path
+
+
+def test_function_ideal(tmp_path):
+    figures = function.evaluate(function_file(tmp_path))
+    assert figures["error_lsb"] == pytest.approx(0, abs=1e-3)
+    assert figures["outp_span_mv"] == pytest.approx(511.5, abs=1e-3)
+    assert figures["outn_span_mv"] == pytest.approx(-511.5, abs=1e-3)
+
+
+def test_function_half_span_fails(tmp_path):
+    figures = function.evaluate(function_file(tmp_path, gain=0.5))
+    assert figures["error_lsb"] > 400
+
+
+def test_function_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        function.evaluate(tmp_path / "function.txt")
+
+
+# ----------------------------------------------------------------------------
+# settling
+# ----------------------------------------------------------------------------
+
+def test_settling_known_tau(tmp_path):
+    loads = stimulus.schedule(stimulus.SETTLING_CODES, stimulus.SETTLING_HOLD)
+    time = np.arange(0, loads[-1][0] + stimulus.SETTLING_HOLD * stimulus.PERIOD_S, 0.1e-9)
+    outp = staircase(loads, time)
+    outn = staircase(loads, time, tau=2 * TAU)
+    path = tmp_path / "settling.txt"
+    write_waves(path, time, [outp, outn])
+    figures = settling.evaluate(path)
+    expected = 2 * TAU * math.log(1023 * LSB / 0.25e-3) * 1e9
+    assert figures["settle_ns"] == pytest.approx(expected, rel=2e-3)
+    assert figures["outp_0_to_1023_ns"] == pytest.approx(expected / 2, rel=2e-3)
+
+
+# ----------------------------------------------------------------------------
+# linearity
+# ----------------------------------------------------------------------------
+
+def linearity_file(tmp_path, weights):
+    codes = stimulus.LINEARITY_CODES
+    index = np.arange(0, stimulus.DC_RAMP + len(codes) - 1 + 1e-9, stimulus.DC_STEP)
+    outp = np.zeros_like(index)
+    for k, code in enumerate(codes):
+        value = sum(w for bit, w in enumerate(weights) if (code >> bit) & 1)
+        outp[np.isclose(index, stimulus.DC_RAMP + k)] = value
+    outn = sum(weights) - outp
+    path = tmp_path / "linearity.txt"
+    write_waves(path, index, [outp, outn])
+    return path
+
+
+def test_linearity_heavy_msb(tmp_path):
+    weights = LSB * 2.0 ** np.arange(10)
+    weights[9] += 0.6 * LSB
+    figures = linearity.evaluate(linearity_file(tmp_path, weights))
+    assert figures["dnl_511_lsb"] == pytest.approx(0.6 * 1023 / (1023 + 0.6), rel=1e-3)
+    assert figures["dnl_lsb"] == pytest.approx(figures["dnl_511_lsb"], rel=1e-6)
+    assert figures["carry_check_lsb"] < 1e-9
+
+
+def test_linearity_light_msb(tmp_path):
+    weights = LSB * 2.0 ** np.arange(10)
+    weights[9] -= 0.6 * LSB
+    figures = linearity.evaluate(linearity_file(tmp_path, weights))
+    assert figures["dnl_511_lsb"] < -0.59
+
+
+def test_linearity_short_sweep_fails(tmp_path):
+    path = tmp_path / "linearity.txt"
+    write_waves(path, np.arange(0, 5, 0.5), [np.zeros(10), np.zeros(10)])
+    with pytest.raises(measure.MeasureError):
+        linearity.evaluate(path)
+
+
+# ----------------------------------------------------------------------------
+# loop
+# ----------------------------------------------------------------------------
+
+def loop_file(tmp_path, second_pole):
+    freq = np.logspace(-3, 8, 221)
+    gain = 1e5 / ((1 + 1j * freq / 1.0) * (1 + 1j * freq / second_pole))
+    ratio = 0.3
+    tv = gain * (1 + ratio) + ratio
+    ti = gain * (1 + 1 / ratio) + 1 / ratio
+    columns = [tv.real, tv.imag, ti.real, ti.imag]
+    path = tmp_path / "loop.txt"
+    write_waves(path, freq, columns)
+    return path
+
+
+def test_loop_known_margin(tmp_path):
+    figures = loop.evaluate(loop_file(tmp_path, 1e5))
+    crossing = figures["crossover_khz"] * 1e3
+    expected = 180 - math.degrees(math.atan(crossing) + math.atan(crossing / 1e5))
+    assert figures["phase_margin_deg"] == pytest.approx(expected, abs=0.3)
+    assert 45 < figures["phase_margin_deg"] < 60
+
+
+def test_loop_wider_pole_more_margin(tmp_path):
+    assert loop.evaluate(loop_file(tmp_path, 1e6))["phase_margin_deg"] > 75
+
+
+# ----------------------------------------------------------------------------
+# startup
+# ----------------------------------------------------------------------------
+
+def test_startup_known(tmp_path):
+    time = np.linspace(0, 61e-6, 6101)
+    outp = 0.5115 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / 1e-6))
+    path = tmp_path / "startup.txt"
+    write_waves(path, time, [outp, np.full_like(time, 1.0)])
+    figures = startup.evaluate(path)
+    assert figures["settle_us"] == pytest.approx(math.log(0.5115 / 0.5e-3), rel=1e-2)
+
+
+def test_startup_dead_fails(tmp_path):
+    time = np.linspace(0, 61e-6, 611)
+    path = tmp_path / "startup.txt"
+    write_waves(path, time, [np.full_like(time, 1e-4), np.full_like(time, 1.0)])
+    assert startup.evaluate(path)["settle_us"] == pytest.approx(60, rel=1e-6)
