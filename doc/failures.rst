@@ -37,13 +37,17 @@ current over every process and temperature combination tried.
 5 Whole-circuit operating point
 ===============================
 
-A cold Newton start of the reference with the array fails, and ngspice falls
-back on gmin and source stepping or on a transient operating point, which
-took minutes and once did not converge. The kit's rppd model reports internal
-node voltages above its vmax while Newton overshoots. The DC benches
-(linearity, trim) now ramp VDD from 0 inside the DC sweep in steps of a
-fiftieth, so every point continues from the one before. The transient and AC
-benches give node guesses for the gate lines, va and vb.
+A cold Newton start of the reference with the array failed, and ngspice fell
+back on gmin and source stepping or on a transient operating point. That took
+minutes at tt and did not finish in 12 minutes at slow, even with VDD at 0.
+The kit's OSDI devices add no gmin across their junctions, so a node between
+two off devices has no conductance at all and the matrix is singular. Every
+simulation now runs with rshunt = 1e12 (1 TOhm from each node to ground),
+after which the slow operating point converges in 20 s. The shunt moves full
+scale by under 2 uV (1e11 against 1e12 moved it by 13 uV). The DC benches also
+ramp VDD from 0 inside their first sweep and then continue by chained sweeps,
+and the transient and AC benches give node guesses for the gate lines, va
+and vb.
 
 6 Bench stimulus with repeated PWL times
 ========================================
@@ -65,3 +69,21 @@ now print every 1 ns with a 5 ns maximum step.
 The loop gain was first swept from 10 Hz, where its phase is already -73
 degrees, so the phase margin measurement refused it as not positive at low
 frequency. The sweep now starts at 1 mHz.
+
+9 Start-up transient stopped at slow
+====================================
+
+With a 100 us supply ramp at slow, the transient stopped at 28 us (VDD near
+0.84 V) with a time step too small at Q1. The start-up bench now runs with a
+gmin of 1e-10 S and a reltol of 1e-3, with which the same ramp runs to the
+end and settles.
+
+10 Trim codes moved by a DC sweep
+=================================
+
+The first trim bench moved the trim bits from one code pair to the next by a
+DC sweep of their levels. At 27 C the R0 tap then stayed where it was, so the
+trim_r0 probe read the same full scale as the middle codes, while a fresh run
+at the probe code read 9 % more. Each trim setting now starts from a reset
+and its own supply ramp. Only temperature and supply are moved by chained
+sweeps.

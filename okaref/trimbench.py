@@ -4,9 +4,10 @@
 """Trim one part at one corner and sample, then verify it.
 
 The part is the reference and the array in DC at code 1023, with the trim
-and code lines driven at the VDD level that the level shifters give. Each
-operating point is reached by a DC sweep that ramps VDD from 0, because a
-cold Newton start on this circuit fails into slow gmin and source stepping.
+and code lines driven at the VDD level that the level shifters give. A cold
+Newton start on this circuit fails into slow gmin and source stepping, so
+each run ramps VDD from 0 once and then moves trim codes, supply and
+temperature by chained DC sweeps, each starting where the last one ended.
 The six tester readings are taken at 3.3 V, 27 and 85 C. The procedure then
 chooses the codes, and a second run of the same netlist and seed, so the
 same mismatch, verifies full scale at 27 C, the drift over -40 to 85 C at 3.0
@@ -26,43 +27,48 @@ from okaref import measure, trim
 ROOT = Path(__file__).resolve().parent.parent
 RAMP_STEP = 0.02
 SUPPLY_SPAN = 0.2
-DRIFT_TEMPS = (-40.0, -10.0, 27.0, 55.0, 85.0)
+DRIFT_STEP = 12.5
 SUPPLY_LOW = 3.0
 SUPPLY_HIGH = 3.6
 TESTER_SUPPLY = 3.3
 REPEAT_TOLERANCE_MV = 0.01
+DRIFT_TEMPS = (-40.0, 85.0)
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def trim_params(r0_code, r12_code):
-    bits = [f"t0_{k}={(r0_code >> k) & 1}" for k in range(4)]
-    bits += [f"t12_{k}={(r12_code >> k) & 1}" for k in range(5)]
-    return bits
+def supply_index(volts):
+    return 1 + SUPPLY_SPAN * (volts - SUPPLY_LOW) / (SUPPLY_HIGH - SUPPLY_LOW)
 
 
-def deck(header, netlist, control):
-    params = " ".join(trim_params(*trim.MIDDLE))
-    lines = ([f"BT0{k}   t0_{k}   0  V = v(vdd) * t0_{k}" for k in range(4)]
-             + [f"BT12{k}  t12_{k}  0  V = v(vdd) * t12_{k}" for k in range(5)]
-             + [f"BLO{k}   lo{k}    0  V = v(vdd)" for k in range(5)]
-             + [f"BHI{k}   hi{k}    0  V = v(vdd)" for k in range(5)])
-    pins = "\n".join(lines)
+def deck(header, netlist, settings, control):
+    """The part with its trim bits on a second index through the code settings."""
+    bits = []
+    for name, width, position in (("t0", 4, 0), ("t12", 5, 1)):
+        for k in range(width):
+            table = ", ".join(f"{index}, {(codes[position] >> k) & 1}"
+                              for index, codes in enumerate(settings))
+            bits.append(f"BT{name}_{k}  {name}_{k}  0  V = v(vdd) * pwl(v(trimindex), {table})")
+    lines = (bits + [f"BLO{k}    lo{k}   0  V = v(vdd)" for k in range(5)]
+             + [f"BHI{k}    hi{k}   0  V = v(vdd)" for k in range(5)])
+    sources = "\n".join(lines)
     return f"""* trim: reference and array in DC at code 1023
 .include {header}
 .include {netlist}
 .include {ROOT}/cells/okaref_reference.spice
-.param vlow={SUPPLY_LOW} vhigh={SUPPLY_HIGH} {params}
 
 XREF   vdd 0 vbp vbc t0_0 t0_1 t0_2 t0_3 t12_0 t12_1 t12_2 t12_3 t12_4  okaref_reference
 XCORE  vdd 0 0 vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn  okaref_core
 
-* supply ramp from 0 to vlow, then on to vhigh, on one swept index
+* supply: 0 to {SUPPLY_LOW} V over index 0 to 1, then on to {SUPPLY_HIGH} V by index {1 + SUPPLY_SPAN}
 VINDEX index  0  0
-BVDD   vdd    0  V = vlow * min(max(v(index), 0), 1) + (vhigh - vlow) * min(max((v(index) - 1) / {SUPPLY_SPAN}, 0), 1)
-{pins}
+BVDD   vdd    0  V = {SUPPLY_LOW} * min(max(v(index), 0), 1) + {SUPPLY_HIGH - SUPPLY_LOW} * min(max((v(index) - 1) / {SUPPLY_SPAN}, 0), 1)
+
+* trim bits at the shifted level, code setting k at trim index k
+VTRIM  trimindex  0  0
+{sources}
 
 .control
 set num_threads=1
@@ -73,45 +79,49 @@ save v(outp) v(vdd)
 """
 
 
-def sweep(name, stop, temps, params):
-    """Control lines for one set of trim codes: a ramp at each temperature."""
-    lines = [f"alterparam {p}" for p in params]
-    lines.append("reset")
-    low, high = temps[0], temps[-1]
-    if len(temps) == 1:
-        lines.append(f"set temp = {low}")
-        lines.append(f"dc vindex 0 {stop} {RAMP_STEP}")
-    else:
-        step = (high - low) / (len(temps) - 1)
-        lines.append(f"dc vindex 0 {stop} {RAMP_STEP} temp {low} {high} {step}")
-    lines.append(f"wrdata {name}.txt v(outp) v(vdd)")
-    return lines
+class Chain:
+    """DC sweeps of one ngspice run, each starting where the one before ended.
+
+    A run starts with a ramp of VDD from 0 at one trim setting. Temperature
+    and supply then move by sweeps that begin at the last point of the one
+    before, so Newton starts next to the answer. A new trim setting takes a
+    new run: a sweep of the trim lines through their intermediate states was
+    seen to hold the old R0 tap, and a second ramp from 0 in the same run
+    started from the old state and fell into gmin stepping.
+    """
+
+    def __init__(self, setting, temp):
+        self.lines = [f"set temp = {temp}", f"alter vtrim dc = {setting}"]
+        self.count = 0
+
+    def sweep(self, source, start, stop, step):
+        count = max(1, int(round(abs(stop - start) / step)))
+        step = (stop - start) / count
+        name = f"sweep{self.count}"
+        self.count += 1
+        self.lines += [f"dc {source} {start} {stop} {step}",
+                       f"wrdata {name}.txt v(outp) v(vdd)",
+                       f"alter {source} dc = {stop}" if source != "temp" else f"set temp = {stop}"]
+        return name
 
 
-def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+def read_end(folder, name):
+    """Full scale in mV at the last point of a sweep, and the whole sweep."""
+    data = measure.read_columns(folder / f"{name}.txt", 4)
+    return data[-1, 1] * 1e3, data
+
+
+def run(folder, name, header, netlist, settings, chain):
+    """Run one chain in its own folder; return that folder."""
+    where = folder / name
+    where.mkdir(exist_ok=True)
+    path = where / "run.sp"
+    path.write_text(deck(header, netlist, settings, "\n".join(chain.lines)))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=where, capture_output=True, text=True)
+    (where / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
-        raise BenchError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
-
-
-def read_sweep(path, temps, stop):
-    """Full scale in mV and VDD of every point, one row a temperature."""
-    data = measure.read_columns(path, 4)
-    points = int(round(stop / RAMP_STEP)) + 1
-    if data.shape[0] != points * len(temps):
-        raise BenchError(f"{path}: {data.shape[0]} points, expected {points * len(temps)}")
-    return (data[:, 1].reshape(len(temps), points) * 1e3,
-            data[:, 3].reshape(len(temps), points))
-
-
-def at_supply(full_scale, vdd, supply):
-    index = np.nonzero(np.isclose(vdd, supply, atol=1e-9))[0]
-    if index.size == 0:
-        raise BenchError(f"the sweep holds no point at {supply} V")
-    return full_scale[index[0]]
+        raise BenchError(f"ngspice failed on {name}; see {where / 'run.log'}")
+    return where
 
 
 def main():
@@ -119,44 +129,62 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
-    tester = [trim.COLD_C, trim.HOT_C]
+    tester = supply_index(TESTER_SUPPLY)
 
-    # tester readings: ramp to 3.0 V, then on to 3.3 V
-    stop_tester = 1 + SUPPLY_SPAN * (TESTER_SUPPLY - SUPPLY_LOW) / (SUPPLY_HIGH - SUPPLY_LOW)
-    pairs = [trim.MIDDLE, (trim.PROBE_R0, trim.MIDDLE[1]), (trim.MIDDLE[0], trim.PROBE_R12)]
-    control = []
-    for k, pair in enumerate(pairs):
-        control += sweep(f"reading{k}", stop_tester, tester, trim_params(*pair))
-    run(folder, "readings", deck(header, netlist, "\n".join(control)))
-
+    # tester readings at 3.3 V: middle codes, trim_r0 probe, trim_r12 probe
+    settings = [trim.MIDDLE, (trim.PROBE_R0, trim.MIDDLE[1]), (trim.MIDDLE[0], trim.PROBE_R12)]
     readings = []
-    for k, pair in enumerate(pairs):
-        full_scale, vdd = read_sweep(folder / f"reading{k}.txt", tester, stop_tester)
-        for row, temp in enumerate(tester):
-            readings.append(trim.Reading(temp, *pair, at_supply(full_scale[row], vdd[row], TESTER_SUPPLY)))
+    for setting, pair in enumerate(settings):
+        chain = Chain(setting, trim.COLD_C)
+        cold = chain.sweep("vindex", 0, tester, RAMP_STEP)
+        hot = chain.sweep("temp", trim.COLD_C, trim.HOT_C, DRIFT_STEP)
+        where = run(folder, f"reading_{setting}", header, netlist, settings, chain)
+        for temp, name in ((trim.COLD_C, cold), (trim.HOT_C, hot)):
+            value, data = read_end(where, name)
+            if not np.isclose(data[-1, 3], TESTER_SUPPLY, atol=1e-6):
+                raise BenchError(f"{where} did not end at {TESTER_SUPPLY} V")
+            readings.append(trim.Reading(temp, *pair, value))
     middle = {r.temp_c: r.full_scale_mv for r in readings if (r.r0_code, r.r12_code) == trim.MIDDLE}
-
     result = trim.solve(readings)
-    chosen = trim_params(result.r0_code, result.r12_code)
 
-    # verification with the chosen codes, same netlist and seed
-    control = sweep("repeat", stop_tester, [trim.COLD_C], trim_params(*trim.MIDDLE))
-    control += sweep("drift", 1 + SUPPLY_SPAN, list(DRIFT_TEMPS), chosen)
-    run(folder, "verify", deck(header, netlist, "\n".join(control)))
+    # verification, same netlist and seed, so the same mismatch
+    settings = [trim.MIDDLE, (result.r0_code, result.r12_code)]
+    chain = Chain(0, trim.COLD_C)
+    repeat = chain.sweep("vindex", 0, tester, RAMP_STEP)
+    repeat_folder = run(folder, "repeat", header, netlist, settings, chain)
 
-    repeat, vdd = read_sweep(folder / "repeat.txt", [trim.COLD_C], stop_tester)
-    if abs(at_supply(repeat[0], vdd[0], TESTER_SUPPLY) - middle[trim.COLD_C]) > REPEAT_TOLERANCE_MV:
+    chain = Chain(1, trim.COLD_C)
+    chain.sweep("vindex", 0, supply_index(SUPPLY_HIGH), RAMP_STEP)
+    supply = chain.sweep("vindex", supply_index(SUPPLY_HIGH), supply_index(SUPPLY_LOW), RAMP_STEP)
+    low_hot = chain.sweep("temp", trim.COLD_C, DRIFT_TEMPS[1], DRIFT_STEP)
+    low_cold = chain.sweep("temp", DRIFT_TEMPS[1], DRIFT_TEMPS[0], DRIFT_STEP)
+    chain.sweep("vindex", supply_index(SUPPLY_LOW), supply_index(SUPPLY_HIGH), RAMP_STEP)
+    high = chain.sweep("temp", DRIFT_TEMPS[0], DRIFT_TEMPS[1], DRIFT_STEP)
+    verify = run(folder, "verify", header, netlist, settings, chain)
+
+    value, _ = read_end(repeat_folder, repeat)
+    if abs(value - middle[trim.COLD_C]) > REPEAT_TOLERANCE_MV:
         raise BenchError("the verification run does not repeat the tester reading, so its mismatch differs")
 
-    drift, vdd = read_sweep(folder / "drift.txt", list(DRIFT_TEMPS), 1 + SUPPLY_SPAN)
-    cold = DRIFT_TEMPS.index(trim.COLD_C)
-    boxes = []
-    for supply in (SUPPLY_LOW, SUPPLY_HIGH):
-        values = np.array([at_supply(drift[row], vdd[row], supply) for row in range(len(DRIFT_TEMPS))])
-        nominal = values[cold]
-        boxes.append((values.max() - values.min()) / nominal / (DRIFT_TEMPS[-1] - DRIFT_TEMPS[0]) * 1e6)
-    sweep_27 = drift[cold][vdd[cold] >= SUPPLY_LOW - 1e-9]
-    full_scale_27 = at_supply(drift[cold], vdd[cold], corner_vdd)
+    _, sweep = read_end(verify, supply)
+    vdd = sweep[:, 3]
+    full_scale = sweep[:, 1] * 1e3
+    at_corner = np.nonzero(np.isclose(vdd, corner_vdd, atol=1e-6))[0]
+    if at_corner.size == 0:
+        raise BenchError(f"the supply sweep holds no point at {corner_vdd} V")
+    full_scale_27 = full_scale[at_corner[0]]
+
+    # box over -40 to 85 C at each supply, against full scale at 27 C
+    _, hot = read_end(verify, low_hot)
+    _, cold = read_end(verify, low_cold)
+    _, high_sweep = read_end(verify, high)
+    low_values = np.concatenate([hot[:, 1], cold[:, 1]]) * 1e3
+    high_values = high_sweep[:, 1] * 1e3
+    high_temps = high_sweep[:, 0]
+    span = DRIFT_TEMPS[1] - DRIFT_TEMPS[0]
+    low_box = (low_values.max() - low_values.min()) / hot[0, 1] / 1e3 / span * 1e6
+    high_nominal = np.interp(trim.COLD_C, high_temps, high_values)
+    high_box = (high_values.max() - high_values.min()) / high_nominal / span * 1e6
 
     untrimmed_slope = (middle[trim.HOT_C] - middle[trim.COLD_C]) / middle[trim.COLD_C] / (
         trim.HOT_C - trim.COLD_C) * 1e6
@@ -167,10 +195,10 @@ def main():
         "r12_code": result.r12_code,
         "predicted_full_scale_mv": result.full_scale_mv,
         "full_scale_error_mv": full_scale_27 - trim.TARGET_MV,
-        "drift_3v0_ppm_per_c": boxes[0],
-        "drift_3v6_ppm_per_c": boxes[1],
-        "drift_ppm_per_c": max(boxes),
-        "supply_change_mv": float(sweep_27.max() - sweep_27.min()),
+        "drift_3v0_ppm_per_c": low_box,
+        "drift_3v6_ppm_per_c": high_box,
+        "drift_ppm_per_c": max(low_box, high_box),
+        "supply_change_mv": float(full_scale.max() - full_scale.min()),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
