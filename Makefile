@@ -50,7 +50,7 @@ test: all
 
 sim: all
 	signoff sim signoff/okaref.toml function --corner tt
-	$(PYTHON) scripts/plot_transfer.py build/signoff/okaref.sim.function/spec/function/tt/function.txt doc/transfer.png
+	$(PYTHON) scripts/plots.py transfer build/signoff/okaref.sim.function/spec/function/tt/function.txt doc/transfer.png
 
 clean:
 	rm -rf build

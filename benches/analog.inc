@@ -34,6 +34,9 @@ CWBC   vbc   vdd   0.3p
 CWOP   outp  0     0.2p
 CWON   outn  0     0.2p
 
+* a 1 TOhm shunt on every node, as in macro.inc, for the operating point at VDD = 0
+.option rshunt=1e12
+
 * output loads
 CLP    outp  0  2p
 CLN    outn  0  2p

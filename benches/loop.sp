@@ -42,6 +42,12 @@ VDD     vdd   0  {vdd}
 XV      vdd  vbpv  aov  outpv  outnv  opened
 XI      vdd  vbpi  aoi  outpi  outni  opened
 
+* The kit's OSDI devices add no gmin across their junctions, so a node between
+* two off devices floats and the operating point fails into slow gmin stepping.
+* A 1 TOhm shunt on every node keeps the matrix regular and moves full scale by
+* under 2 uV. The DC benches ramp from 0 V instead, where the shunt slows them.
+.option rshunt=1e12
+
 * operating-point guesses; without them Newton wanders into gmin stepping
 .nodeset v(vbpv)={vdd-2.24} v(aov)={vdd-2.24} v(xv.vbc)={vdd-2.85} v(xv.va)=0.675 v(xv.vb)=0.675
 .nodeset v(vbpi)={vdd-2.24} v(aoi)={vdd-2.24} v(xi.vbc)={vdd-2.85} v(xi.va)=0.675 v(xi.vb)=0.675

@@ -27,5 +27,11 @@ VT124 tr12_4  0  {vddd}
 CLP   outp  0  2p
 CLN   outn  0  2p
 
+* The kit's OSDI devices add no gmin across their junctions, so a node between
+* two off devices floats and the operating point fails into slow gmin stepping.
+* A 1 TOhm shunt on every node keeps the matrix regular and moves full scale by
+* under 2 uV. The DC benches ramp from 0 V instead, where the shunt slows them.
+.option rshunt=1e12
+
 * operating-point guesses; without them Newton can wander into a failed gmin stepping
 .nodeset v(xdut.vbp)={vdd-2.24} v(xdut.vbc)={vdd-2.85} v(xdut.xref.va)=0.675 v(xdut.xref.vb)=0.675

@@ -41,13 +41,15 @@ A cold Newton start of the reference with the array failed, and ngspice fell
 back on gmin and source stepping or on a transient operating point. That took
 minutes at tt and did not finish in 12 minutes at slow, even with VDD at 0.
 The kit's OSDI devices add no gmin across their junctions, so a node between
-two off devices has no conductance at all and the matrix is singular. Every
-simulation now runs with rshunt = 1e12 (1 TOhm from each node to ground),
-after which the slow operating point converges in 20 s. The shunt moves full
-scale by under 2 uV (1e11 against 1e12 moved it by 13 uV). The DC benches also
-ramp VDD from 0 inside their first sweep and then continue by chained sweeps,
-and the transient and AC benches give node guesses for the gate lines, va
-and vb.
+two off devices has no conductance at all and the matrix is singular. The
+transient and AC benches now run with rshunt = 1e12 (1 TOhm from each node to
+ground), after which the slow operating point converges in 20 s. The shunt
+moves full scale by under 2 uV (1e11 against 1e12 moved it by 13 uV). The
+shunt made the DC supply ramp of the trim bench take over 4 minutes instead
+of 50 s, so the DC benches (linearity, trim) run without it. They ramp VDD
+from 0 inside their first sweep, where the matrix starts from the zero
+solution, and continue by chained sweeps. The transient and AC benches also
+give node guesses for the gate lines, va and vb.
 
 6 Bench stimulus with repeated PWL times
 ========================================

@@ -7,10 +7,6 @@ Prints error_lsb, the span of each output, and the drain excursion of one
 unit of the 16 group at the 511 to 512 step.
 """
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from okaref import measure, stimulus
@@ -44,13 +40,7 @@ def evaluate(path):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = evaluate(folder / "function.txt")
-    except measure.MeasureError as error:
-        sys.exit(f"function: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    measure.post("function", "function.txt", evaluate)
 
 
 if __name__ == "__main__":

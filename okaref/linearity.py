@@ -7,10 +7,6 @@ The carries measured directly must agree with the transfer computed from
 the weights, which shows that the outputs add up as the weights assume.
 """
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from okaref import measure, stimulus
@@ -47,13 +43,7 @@ def evaluate(path):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = evaluate(folder / "linearity.txt")
-    except measure.MeasureError as error:
-        sys.exit(f"linearity: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.5f}")
+    measure.post("linearity", "linearity.txt", evaluate, digits=5)
 
 
 if __name__ == "__main__":

@@ -3,10 +3,6 @@
 # ----------------------------------------------------------------------------
 """Phase margin of the Banba loop from the two Middlebrook injections."""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from okaref import measure
@@ -30,13 +26,7 @@ def evaluate(path):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = evaluate(folder / "loop.txt")
-    except measure.MeasureError as error:
-        sys.exit(f"loop: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    measure.post("loop", "loop.txt", evaluate)
 
 
 if __name__ == "__main__":

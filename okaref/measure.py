@@ -8,6 +8,8 @@ a bench that produced no usable data fails instead of printing a value.
 """
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -228,3 +230,18 @@ def startup_time(time, full_scale, ramp_end, tolerance=0.5e-3):
     if span_excess_lsb(final) > 0:
         return float(time[-1] - ramp_end)
     return settle_time(time, full_scale, ramp_end, time[-1], tolerance)
+
+
+# ----------------------------------------------------------------------------
+# Bench posts
+# ----------------------------------------------------------------------------
+
+def post(bench, filename, evaluate, digits=4):
+    """Run a bench post in $SIGNOFF_DIR and print its figures as name = value."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = evaluate(folder / filename)
+    except MeasureError as error:
+        sys.exit(f"{bench}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}f}")

@@ -3,10 +3,6 @@
 # ----------------------------------------------------------------------------
 """Worst time from the loading clock edge to within 0.25 mV for good."""
 
-import os
-import sys
-from pathlib import Path
-
 from okaref import measure, stimulus
 
 TOLERANCE_V = 0.25e-3
@@ -29,13 +25,7 @@ def evaluate(path):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = evaluate(folder / "settling.txt")
-    except measure.MeasureError as error:
-        sys.exit(f"settling: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+    measure.post("settling", "settling.txt", evaluate, digits=3)
 
 
 if __name__ == "__main__":

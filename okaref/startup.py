@@ -3,10 +3,6 @@
 # ----------------------------------------------------------------------------
 """Time from the end of the supply ramp until full scale holds within 0.5 mV."""
 
-import os
-import sys
-from pathlib import Path
-
 from okaref import measure
 
 
@@ -18,13 +14,7 @@ def evaluate(path):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = evaluate(folder / "startup.txt")
-    except measure.MeasureError as error:
-        sys.exit(f"startup: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    measure.post("startup", "startup.txt", evaluate)
 
 
 if __name__ == "__main__":

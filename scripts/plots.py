@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# plot_benches.py: loop gain and start-up plots for the datasheet
+# plots.py: datasheet plots from bench results
 # ----------------------------------------------------------------------------
 import sys
 
@@ -11,7 +11,35 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, ".")
-from okaref import loop, measure  # noqa: E402
+from okaref import function, loop, measure, stimulus  # noqa: E402
+
+
+def style(axis, xlabel, ylabel):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(alpha=0.3)
+
+
+def plot_transfer(source, target):
+    time, waves = measure.read_waves(source, ["outp", "outn", "drain"])
+    loads = stimulus.schedule(stimulus.FUNCTION_CODES)
+    edges = [t for t, _ in loads]
+    codes = np.array([c for _, c in loads])
+    settled = measure.settled_samples(time, waves["outp"], edges, function.SETTLE_S)
+    figures = function.evaluate(source)
+
+    figure, (wave, transfer) = plt.subplots(1, 2, figsize=(10, 3.6))
+    wave.plot(time * 1e6, waves["outp"] * 1e3, label="outp")
+    wave.plot(time * 1e6, waves["outn"] * 1e3, label="outn")
+    style(wave, "time (us)", "output (mV)")
+    wave.legend(loc="upper right")
+
+    order = np.argsort(codes)
+    transfer.plot(codes[order], settled[order] * 1e3, "o-", markersize=3)
+    style(transfer, "code", "settled outp (mV)")
+    transfer.set_title(f"worst error {figures['error_lsb']:.3f} LSB", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
 
 
 def plot_loop(source, target):
@@ -39,15 +67,14 @@ def plot_startup(source, target):
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(time * 1e6, waves["outp"] * 1e3)
     axis.axvline(waves["ramp_us"][0], color="grey", lw=0.8)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("outp at code 1023 (mV)")
-    axis.grid(alpha=0.3)
+    style(axis, "time (us)", "outp at code 1023 (mV)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
 
+PLOTS = {"transfer": plot_transfer, "loop": plot_loop, "startup": plot_startup}
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_benches.py loop.txt startup.txt FOLDER")
-    plot_loop(sys.argv[1], f"{sys.argv[3]}/loop.png")
-    plot_startup(sys.argv[2], f"{sys.argv[3]}/startup.png")
+    if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
+        sys.exit("usage: plots.py transfer|loop|startup RESULT.txt OUT.png")
+    PLOTS[sys.argv[1]](sys.argv[2], sys.argv[3])
