@@ -34,7 +34,9 @@ CWBC   vbc   vdd   0.3p
 CWOP   outp  0     0.2p
 CWON   outn  0     0.2p
 
-* a 1 TOhm shunt on every node, as in macro.inc, for the operating point at VDD = 0
+* A 1 TOhm shunt on every node, as in macro.inc. Without it the slow ramps
+* run past 10 minutes; with it the tt ramps stop at Q1 with a time step too
+* small (Design failures, entry 14), so the startup row stays open at tt.
 .option rshunt=1e12
 
 * output loads

@@ -1,4 +1,4 @@
-* linearity: reference and array in DC, each bit alone and the major carries
+* linearity: reference and array at settled codes, each bit alone and the major carries
 
 * ----------------------------------------------------------------------------
 * Circuit
@@ -22,9 +22,18 @@ BT123  t12_3  0  V = 0
 BT124  t12_4  0  V = v(vdd)
 
 * ----------------------------------------------------------------------------
-* Supply ramp and codes, both on one swept index
+* Supply and codes, each code held until it has settled
 * ----------------------------------------------------------------------------
+* A DC sweep of the codes fell into gmin stepping at the switching inverters
+* and ran past 4 minutes in 17 of 30 samples at slow, so each code is held
+* in a transient for 250 ns and read at the end, where the post requires it
+* to move by under 0.01 LSB over the last 50 ns.
 .include $ROOT/build/stimulus/linearity.cir
+
+* The kit's OSDI devices add no gmin across their junctions, so a 1 TOhm shunt
+* on every node keeps the operating point regular (it moves full scale by
+* under 2 uV).
+.option rshunt=1e12
 
 .control
 set num_threads=1

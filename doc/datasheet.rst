@@ -151,15 +151,26 @@ Each block is one SPICE subcircuit in ``cells/``.
 6 Trim
 ======
 
-Full scale is fitted at each tester temperature as FS = C + A/R0(i) +
-B/R1(j) from three readings: the middle codes (8, 16), trim_r0 = 0 and
-trim_r12 = 31. R0(i) is 13 1/3 + (i + 1)/3 segments and R1(j) is 97 +
-(31 - j)/2 segments. The procedure keeps every code pair whose predicted full
+The amplifier holds the selected R0 tap at VBE1, so Q2's current also flows
+through the Ra(i) = 5 - i/3 segments above the tap into x, and R2 returns
+VBE1 + I2 Ra to ground. With R1 = R2 = R(j), Q1 then carries k = 1 + Ra/R
+times Q2's current, and full scale at each tester temperature is fitted as
+
+    FS = C + A [k ln(8k) / (ln(8) R0) + ln(P/Pm) / (ln(8) R)] + B / R
+
+where P is the first term in the bracket and Pm its value at the middle
+codes. A carries VT ln 8, B carries VBE1, the logarithm beside B is the
+shift of VBE1 with Q1's current, and C takes up the amplifier offset. R0(i)
+is 13 1/3 + i/3 segments and R(j) is 97 + (31 - j)/2 segments plus 0.111
+segment (0.133 at 85 C) for each closed bypass switch. Three readings at
+each temperature give A, B and C: the middle codes (8, 16), trim_r0 = 0 and
+trim_r12 = 31. The procedure keeps every code pair whose predicted full
 scale at 27 C lies within 1.2 mV of 511.5 mV, and takes the one whose 27 to
 85 C slope lies nearest -13 ppm/C, the slope at which the typical part's box
 over -40 to 85 C is smallest. It refuses a missing, repeated, non-finite or
 implausible reading and a probe that moves full scale the wrong way
-(``okaref/trim.py``).
+(``okaref/trim.py``). The trim_ends bench compares the fit with transistor
+full scale at the four end pairs of both trims (TRIM_ENDS_RESULT).
 
 7 Benches
 =========

@@ -44,9 +44,9 @@ reason for none, and the run or test that covers it.
      - Full scale is linear in the conductances, not in the codes. A fit of
        local slopes misses by up to 3.3 mV at the trim ends.
      - serious
-     - The procedure fits FS = C + A/R0(i) + B/R1(j) with R0 and R1 from the
-       segment counts.
-     - known-answer tests at both ends of both trims
+     - The procedure fits full scale in the conductances from the segment
+       counts, with the terms that S2 adds.
+     - known-answer tests at both ends of both trims; trim_ends row
    * - R4
      - Holding full scale within 0.74 mV leaves up to 12.5 ppm/C of slope.
      - minor
@@ -122,6 +122,8 @@ reason for none, and the run or test that covers it.
      - A + B alone misses the shift of VBE with R0, so a code accepted at
        -1.2 mV can lie at -2.2 mV.
      - serious
-     - The fit has a constant term C, which the three readings at each
-       temperature determine.
-     - procedure test of the constant term; full_scale row
+     - Held on transistors: C + A/R0 + B/R1 still missed by 2.17 mV at the
+       trim ends (tt). The fit now follows the circuit: Q2's current through
+       the R0 segments above the tap, VBE1's shift with Q1's current, and
+       the bypass switches' on resistance, with C; it misses by 0.20 mV.
+     - procedure tests; trim_ends row at tt; full_scale row

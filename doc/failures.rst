@@ -46,10 +46,10 @@ transient and AC benches now run with rshunt = 1e12 (1 TOhm from each node to
 ground), after which the slow operating point converges in 20 s. The shunt
 moves full scale by under 2 uV (1e11 against 1e12 moved it by 13 uV). The
 shunt made the DC supply ramp of the trim bench take over 4 minutes instead
-of 50 s, so the DC benches (linearity, trim) run without it. They ramp VDD
-from 0 inside their first sweep, where the matrix starts from the zero
-solution, and continue by chained sweeps. The transient and AC benches also
-give node guesses for the gate lines, va and vb.
+of 50 s, so the DC benches (linearity, trim) first ran without it, ramping
+VDD from 0; entry 11 tells why that failed and how they run now. The
+transient and AC benches also give node guesses for the gate lines, va and
+vb.
 
 6 Bench stimulus with repeated PWL times
 ========================================
@@ -89,3 +89,64 @@ trim_r0 probe read the same full scale as the middle codes, while a fresh run
 at the probe code read 9 % more. Each trim setting now starts from a reset
 and its own supply ramp. Only temperature and supply are moved by chained
 sweeps.
+
+11 DC benches that ramped from 0 V and chained their sweeps
+===========================================================
+
+The trim and linearity benches ramped VDD from 0 inside their first DC sweep
+and then chained sweeps of temperature and supply, on the view that each
+sweep starts where the one before ended. Neither holds. Without the node
+shunt the point at 0 V is singular (nodes between off devices, resistor
+chains behind open switches) and fell through dynamic and true gmin
+stepping into source stepping; a linearity run with mismatch at tt then took
+over 500 s, and the trim bench's drift sweep at 3.0 V ran for over 20 minutes
+without ending. Each ngspice DC analysis also starts from a fresh operating
+point, so a chained sweep gains nothing. With rshunt = 1e12 a cold operating
+point at the full supply converges in 8 to 13 s at tt and slow, and node
+guesses made it slower (48 s). Both benches now run with the shunt and
+start each sweep at its own supply and temperature: one trim run takes
+153 s at tt and 107 s at slow, and one linearity sample, with the code steps
+at a tenth of a code and itl2 = 300, 54 s at tt, 108 s at slow and 35 s at
+fast (ngspice runs of the first mismatch sample, one thread each).
+
+12 Trim fit that missed at the trim ends
+========================================
+
+The fit FS = C + A/R0 + B/R1 was checked against transistor full scale at
+the four end pairs of both trims (trim_ends bench, tt). It missed by up to
+2.17 mV, against the 0.3 mV that the 2 mV limit leaves after the 1.2 mV
+window and the 0.5 mV supply allowance. Two things in the circuit were
+missing from it. Q2's current also flows through the R0 segments above the
+selected tap, so R2 returns VBE1 + I2 Ra and Q1 carries 1 + Ra/R times Q2's
+current, which moves both the PTAT term and VBE1 with the R0 code. And each
+closed bypass switch adds 0.111 segment (0.133 at 85 C) to R1 and R2. The fit
+now carries both, still with three coefficients a temperature, and misses by
+0.20 mV at the ends on the same transistor readings.
+
+13 Linearity DC sweep that timed out at slow
+============================================
+
+With the shunt and the tenth-of-a-code steps of entry 11, the linearity DC
+sweep still fell into gmin stepping where the unit inverters switch, and 17
+of 30 mismatch samples at slow ran past their 4-minute limit. The bench now
+holds each code for 250 ns in a transient and reads it at the end of its
+hold; the post refuses a code that moves by more than 0.01 LSB over the last
+50 ns. The inverters then switch in time, where the time step follows them.
+
+14 Start-up ramp stopped by the node shunt
+==========================================
+
+The start-up transient meets Q1's diode knee on every ramp, and where it
+stops depends on the node shunt, not on the circuit. With rshunt = 1e12 the
+slow and fast ramps settle, but the tt runs stop at Q1 with a time step too
+small, at 0.22 us of the 1 us ramp and at 51 us of the 100 us ramp. With
+1e11 the tt 1 us ramp settles and both 100 us ramps stop (tt at 52 us, slow
+at 28 us). With no shunt both tt ramps settle (5.89 us after the 1 us ramp)
+and both fast ramps settle (5.91 and 2.84 us), but the slow ramps ran past
+10 minutes. The five mismatch samples at slow with the 100 us ramp stop at
+Q1 at 66 to 68 us (VDD near 2.0 V, while the injector releases and the
+amplifier holds vbp near 0 V) with the shunt at 1e10, 1e11 or 1e12, a
+maximum step of 20 ns, itl4 = 100, gmin up to 1e-8, looser abstol and vntol,
+or the trapezoidal method. The bench keeps 1e12, which settles the slow
+corner that the start-up case is about; the startup row stays open at tt
+and the startup_mismatch row stays open, each with this reason. Not fixed.

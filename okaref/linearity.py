@@ -3,25 +3,40 @@
 # ----------------------------------------------------------------------------
 """DNL and INL of all 1024 codes from the measured bit weights.
 
-The carries measured directly must agree with the transfer computed from
-the weights, which shows that the outputs add up as the weights assume.
+Each code is read at the end of its hold, where it must have settled: it
+may move by at most SETTLED_LSB over the last SETTLE_WINDOW_S. The carries
+measured directly must agree with the transfer computed from the weights,
+which shows that the outputs add up as the weights assume.
 """
 
 import numpy as np
 
 from okaref import measure, stimulus
 
+READ_BEFORE_S = 1e-9
+SETTLE_WINDOW_S = 50e-9
+SETTLED_LSB = 0.01
+
+
+def held_values(time, wave, count):
+    """The value at the end of each of count holds, and the largest drift before it."""
+    hold = stimulus.LINEARITY_HOLD_S
+    if time[0] > 0 or time[-1] < count * hold - READ_BEFORE_S:
+        raise measure.MeasureError(f"the record does not cover {count} holds")
+    ends = (np.arange(count) + 1) * hold - READ_BEFORE_S
+    values = np.interp(ends, time, wave)
+    drift = np.abs(values - np.interp(ends - SETTLE_WINDOW_S, time, wave))
+    return values, drift
+
 
 def evaluate(path):
-    data = measure.read_columns(path, 4)
     codes = stimulus.LINEARITY_CODES
-    index = data[:, 0]
-    first = stimulus.DC_RAMP
-    held = np.nonzero((index > first - 0.5) & (np.abs(index - np.round(index)) < 1e-6))[0]
-    if held.size != len(codes) or not np.allclose(index[held], first + np.arange(len(codes))):
-        raise measure.MeasureError(f"{path}: {held.size} held codes, expected {len(codes)}")
-    outp = data[held, 1]
-    outn = data[held, 3]
+    time, waves = measure.read_waves(path, ["outp", "outn"])
+    outp, drift_p = held_values(time, waves["outp"], len(codes))
+    outn, drift_n = held_values(time, waves["outn"], len(codes))
+    drift = max(drift_p.max(), drift_n.max()) / measure.LSB_V
+    if drift > SETTLED_LSB:
+        raise measure.MeasureError(f"{path}: a code moved by {drift:.4f} LSB at the end of its hold")
 
     measured = dict(zip(codes, outp))
     weights = [measured[2 ** k] - measured[0] for k in range(10)]
@@ -39,6 +54,7 @@ def evaluate(path):
         "lsb_uv": lsb * 1e6,
         "carry_check_lsb": float(carry_error),
         "complement_spread_lsb": float(complement),
+        "hold_drift_lsb": float(drift),
     }
 
 

@@ -3,16 +3,23 @@
 # ----------------------------------------------------------------------------
 """Two-temperature trim of trim_r0 and trim_r12.
 
-At each tester temperature full scale is fitted as
+The Banba core forces the selected R0 tap to VBE1, so Q2's current flows
+through R0(i), the segments below the tap, and on through Ra(i), those
+above it, into x, from where R2 returns VBE1 + I2 Ra to ground. With
+R1 = R2 = R(j) the branch currents give I1 = k I2, where k = 1 + Ra / R, and
+full scale is
 
-    FS = C + A / R0(i) + B / R1(j)
+    FS = C + A [k ln(N k) / (ln(N) R0) + ln(P / Pm) / (ln(N) R)] + B / R
 
-through three readings: the middle codes, a probe of trim_r0 and a probe of
-trim_r12. Full scale is linear in the conductances, not in the codes, and
-the constant C takes up the shift of VBE with the branch current. Every
-code pair is then predicted at both temperatures, the pairs within
-WINDOW_MV of 511.5 mV at 27 C are kept, and the one whose 27 to 85 C slope
-lies nearest TARGET_SLOPE_PPM is chosen.
+where P is the first term in the bracket, Pm its value at the middle codes
+and N = 8 the emitter ratio of Q2 to Q1. A carries VT ln N and B carries
+VBE1 at the middle codes; the logarithm beside B is the shift of VBE1 with
+Q1's current, and C takes up the amplifier offset. R(j) counts the on
+resistance of each closed bypass switch. Three readings at each tester
+temperature (the middle codes, a probe of trim_r0 and a probe of trim_r12)
+give A, B and C. Every code pair is then predicted at both temperatures,
+the pairs within WINDOW_MV of 511.5 mV at 27 C are kept, and the one whose
+27 to 85 C slope lies nearest TARGET_SLOPE_PPM is chosen.
 """
 
 import math
@@ -28,8 +35,13 @@ R0_CODES = 16
 R12_CODES = 32
 R0_BASE = 13 + 1 / 3
 R0_STEP = 1 / 3
+R0_ABOVE = 5.0
 R1_BASE = 97.0
 R1_STEP = 0.5
+EMITTER_RATIO = 8
+# On resistance of one closed bypass switch (40u/0.45u, gate at 3.3 V, 7 uA)
+# in rppd segments, from a tt operating point of one switch and one segment.
+SWITCH_SEGMENTS = {27.0: 0.111, 85.0: 0.133}
 
 MIDDLE = (8, 16)
 PROBE_R0 = 0
@@ -42,7 +54,10 @@ WINDOW_MV = 1.2
 # A probe at the end of both trims raises full scale by up to 25 % on a part
 # that is itself 5 % high, so readings are refused only beyond 30 %.
 PLAUSIBLE = 0.30
-HOT_PLAUSIBLE = 0.03
+# The trim_r0 probe of a part that needs the top R0 codes carries the most
+# PTAT current and moves by about 3.5 % from 27 to 85 C, so a reading that
+# moves by more than 5 % is refused.
+HOT_PLAUSIBLE = 0.05
 
 # The typical part bows downward by about 0.2 ppm/C^2, so its box over -40 to
 # 85 C is smallest when the 27 to 85 C slope is about -13 ppm/C.
@@ -70,11 +85,34 @@ class Result:
 
 
 def r0_segments(code):
+    """Segments of R0 below the selected tap."""
     return R0_BASE + R0_STEP * np.asarray(code)
 
 
-def r1_segments(code):
-    return R1_BASE + R1_STEP * (R12_CODES - 1 - np.asarray(code))
+def r0_above(code):
+    """Segments of the R0 string above the selected tap, up to x."""
+    return R0_ABOVE - R0_STEP * np.asarray(code)
+
+
+def r1_segments(code, temp=COLD_C):
+    """Segments of R1 (and R2), the closed bypass switches included."""
+    code = np.asarray(code)
+    closed = sum((code >> bit) & 1 for bit in range(5))
+    return R1_BASE + R1_STEP * (R12_CODES - 1 - code) + SWITCH_SEGMENTS[temp] * closed
+
+
+def _ptat(temp, r0_code, r12_code):
+    r = r1_segments(r12_code, temp)
+    k = 1 + r0_above(r0_code) / r
+    return k * np.log(EMITTER_RATIO * k) / np.log(EMITTER_RATIO) / r0_segments(r0_code)
+
+
+def basis(temp, r0_code, r12_code):
+    """The terms that multiply C, A and B at a code pair."""
+    r = r1_segments(r12_code, temp)
+    ptat = _ptat(temp, r0_code, r12_code)
+    shift = np.log(ptat / _ptat(temp, *MIDDLE)) / np.log(EMITTER_RATIO) / r
+    return np.ones_like(ptat), ptat + shift, 1 / r
 
 
 def readings_needed():
@@ -83,7 +121,8 @@ def readings_needed():
     return [(temp, i, j) for temp in (COLD_C, HOT_C) for i, j in pairs]
 
 
-def _check(readings):
+def check(readings):
+    """The readings as a table by (temperature, r0 code, r12 code), or TrimError."""
     table = {}
     for reading in readings:
         if not isinstance(reading, Reading):
@@ -114,7 +153,7 @@ def _check(readings):
 
 
 def fit(table, temp):
-    """A, B and C of FS = C + A / R0 + B / R1 at one temperature."""
+    """C, A and B of the full-scale model at one temperature."""
     middle = table[(temp, *MIDDLE)]
     probe_r0 = table[(temp, PROBE_R0, MIDDLE[1])]
     probe_r12 = table[(temp, MIDDLE[0], PROBE_R12)]
@@ -125,22 +164,20 @@ def fit(table, temp):
     if probe_r12 <= middle:
         raise TrimError(f"the trim_r12 probe moved full scale the wrong way at {temp} C")
 
-    g0_mid, g0_probe = 1 / r0_segments(MIDDLE[0]), 1 / r0_segments(PROBE_R0)
-    g1_mid, g1_probe = 1 / r1_segments(MIDDLE[1]), 1 / r1_segments(PROBE_R12)
-    a = (probe_r0 - middle) / (g0_probe - g0_mid)
-    b = (probe_r12 - middle) / (g1_probe - g1_mid)
-    c = middle - a * g0_mid - b * g1_mid
-    return a, b, c
+    codes = (MIDDLE, (PROBE_R0, MIDDLE[1]), (MIDDLE[0], PROBE_R12))
+    matrix = np.array([[float(term) for term in basis(temp, *pair)] for pair in codes])
+    return temp, tuple(np.linalg.solve(matrix, [middle, probe_r0, probe_r12]))
 
 
 def predict(coefficients, r0_code, r12_code):
-    a, b, c = coefficients
-    return c + a / r0_segments(r0_code) + b / r1_segments(r12_code)
+    temp, (c, a, b) = coefficients
+    one, ptat, ctat = basis(temp, r0_code, r12_code)
+    return c * one + a * ptat + b * ctat
 
 
 def solve(readings):
     """Choose trim_r0 and trim_r12 from the six tester readings."""
-    table = _check(list(readings))
+    table = check(list(readings))
     cold = fit(table, COLD_C)
     hot = fit(table, HOT_C)
 

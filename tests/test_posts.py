@@ -82,16 +82,23 @@ def test_settling_known_tau(tmp_path):
 # linearity
 # ----------------------------------------------------------------------------
 
-def linearity_file(tmp_path, weights):
+def linearity_file(tmp_path, weights, tail=0.0):
+    """Held codes with a settling edge; tail is a drift over each hold's last 50 ns."""
     codes = stimulus.LINEARITY_CODES
-    index = np.arange(0, stimulus.DC_RAMP + len(codes) - 1 + 1e-9, stimulus.DC_STEP)
-    outp = np.zeros_like(index)
+    hold = stimulus.LINEARITY_HOLD_S
+    time = np.arange(0, len(codes) * hold + 1e-12, 1e-9)
+    outp = np.zeros_like(time)
     for k, code in enumerate(codes):
         value = sum(w for bit, w in enumerate(weights) if (code >> bit) & 1)
-        outp[np.isclose(index, stimulus.DC_RAMP + k)] = value
+        inside = (time >= k * hold) & (time < (k + 1) * hold)
+        since = time[inside] - k * hold
+        before = outp[np.nonzero(inside)[0][0] - 1] if k else value
+        late = np.clip((since - (hold - 60e-9)) / 60e-9, 0, 1)
+        outp[inside] = value + (before - value) * np.exp(-since / 6e-9) + tail * late
+    outp[-1] = outp[-2]
     outn = sum(weights) - outp
     path = tmp_path / "linearity.txt"
-    write_waves(path, index, [outp, outn])
+    write_waves(path, time, [outp, outn])
     return path
 
 
@@ -109,6 +116,14 @@ def test_linearity_light_msb(tmp_path):
     weights[9] -= 0.6 * LSB
     figures = linearity.evaluate(linearity_file(tmp_path, weights))
     assert figures["dnl_511_lsb"] < -0.59
+
+
+def test_linearity_unsettled_hold_fails(tmp_path):
+    weights = LSB * 2.0 ** np.arange(10)
+    figures = linearity.evaluate(linearity_file(tmp_path, weights, tail=0.005 * LSB))
+    assert figures["hold_drift_lsb"] < 0.01
+    with pytest.raises(measure.MeasureError, match="end of its hold"):
+        linearity.evaluate(linearity_file(tmp_path, weights, tail=0.05 * LSB))
 
 
 def test_linearity_short_sweep_fails(tmp_path):

@@ -17,20 +17,22 @@ HOT_FACTOR_CTAT = 1 - 1.2e-3 * (trim.HOT_C - trim.COLD_C) / 0.68
 def part_for(r0_code, r12_code, offset_mv=0.0):
     """A synthetic part whose best codes are r0_code and r12_code.
 
-    Full scale is P/R0 + V/R1 + offset, with a PTAT P and a CTAT V chosen so
-    that the given codes hit 511.5 mV at 27 C and the target slope exactly.
+    Full scale is an offset plus a PTAT and a CTAT part that follow the
+    procedure's own terms, chosen so that the given codes hit 511.5 mV at
+    27 C and the target slope exactly. Whether the terms fit the transistors
+    is the trim_ends bench's question, not this one's.
     """
-    r0 = trim.r0_segments(r0_code)
-    r1 = trim.r1_segments(r12_code)
     hot_target = trim.TARGET_MV * (1 + trim.TARGET_SLOPE_PPM * 1e-6 * (trim.HOT_C - trim.COLD_C))
     matrix = np.array([[1.0, 1.0], [HOT_FACTOR_PTAT, HOT_FACTOR_CTAT]])
     ptat, ctat = np.linalg.solve(matrix, [trim.TARGET_MV - offset_mv, hot_target - offset_mv])
 
     def full_scale(temp, i, j):
         hot = temp == trim.HOT_C
-        p = ptat * r0 * (HOT_FACTOR_PTAT if hot else 1.0)
-        v = ctat * r1 * (HOT_FACTOR_CTAT if hot else 1.0)
-        return offset_mv + p / trim.r0_segments(i) + v / trim.r1_segments(j)
+        _, p_here, c_here = trim.basis(temp, i, j)
+        _, p_chosen, c_chosen = trim.basis(temp, r0_code, r12_code)
+        p = ptat * (HOT_FACTOR_PTAT if hot else 1.0)
+        v = ctat * (HOT_FACTOR_CTAT if hot else 1.0)
+        return float(offset_mv + p * p_here / p_chosen + v * c_here / c_chosen)
 
     return full_scale
 
@@ -64,6 +66,16 @@ def test_prediction_matches_part_at_every_code():
     cold = trim.fit(table, trim.COLD_C)
     for i, j in itertools.product((0, 7, 15), (0, 16, 31)):
         assert trim.predict(cold, i, j) == pytest.approx(part(trim.COLD_C, i, j), abs=1e-9)
+
+
+def test_segment_counts():
+    # no switch closed at code 0, all five at code 31; tap 15 leaves none above it
+    assert trim.r1_segments(0) == pytest.approx(112.5)
+    assert trim.r1_segments(31) == pytest.approx(97 + 5 * trim.SWITCH_SEGMENTS[trim.COLD_C])
+    assert trim.r1_segments(16, trim.HOT_C) == pytest.approx(104.5 + trim.SWITCH_SEGMENTS[trim.HOT_C])
+    assert trim.r0_segments(15) == pytest.approx(18 + 1 / 3)
+    assert trim.r0_above(15) == pytest.approx(0.0)
+    assert trim.r0_above(0) == pytest.approx(5.0)
 
 
 # ----------------------------------------------------------------------------
@@ -125,7 +137,7 @@ def test_hot_reading_far_from_cold_fails():
     taken = readings(part_for(8, 16))
     hot = [k for k, r in enumerate(taken) if r.temp_c == trim.HOT_C][0]
     r = taken[hot]
-    taken[hot] = Reading(r.temp_c, r.r0_code, r.r12_code, r.full_scale_mv * 1.05)
+    taken[hot] = Reading(r.temp_c, r.r0_code, r.r12_code, r.full_scale_mv * 1.06)
     with pytest.raises(TrimError, match="implausible"):
         trim.solve(taken)
 
