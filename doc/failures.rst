@@ -150,3 +150,14 @@ maximum step of 20 ns, itl4 = 100, gmin up to 1e-8, looser abstol and vntol,
 or the trapezoidal method. The bench keeps 1e12, which settles the slow
 corner that the start-up case is about; the startup row stays open at tt
 and the startup_mismatch row stays open, each with this reason. Not fixed.
+
+15 Trim start-up transient stopped at slow and fast
+===================================================
+
+The first trim bench started each sample with a 1 us supply ramp. At slow
+and fast, 15 of 20 mismatch samples stopped at Q1 with a time step too small
+70 to 200 ns into the ramp (VDD 0.2 to 0.7 V); the same sample ran through
+with the MOS mismatch turned off, and with a node shunt of 1e11 or 1e12 it
+still stopped. With a 10 ns ramp the five samples tried all start up and end
+at their operating points (505 to 516 mV); a 10 us ramp started four of
+five. The bench now tries a 10 ns ramp, then 1 us, then 10 us.

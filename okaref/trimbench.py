@@ -130,40 +130,49 @@ def run(folder, name, header, netlist, setting, sweeps, guesses):
     return where
 
 
-START_RAMP_US = 1
-START_STOP_US = 12
-START_KEEP_US = 11.6
+# Supply ramps tried in turn: Q1 stops some mismatch samples at slow and fast
+# with a time step too small early in a 1 us ramp, and none of the samples
+# tried with a 10 ns ramp (Design failures, entry 15).
+START_RAMPS_US = (0.01, 1, 10)
+START_SETTLE_US = 11
+START_KEEP_US = 0.4
 
 
 def start(folder, header, netlist):
     """Start the part up in a transient and write its state as node guesses.
 
-    The run ramps VDD to 3.3 V in 1 us at the middle codes and 27 C and keeps
-    the last 0.4 us of a 12 us record; the start-up row allows 50 us, and the
-    typical part settles 5.9 us after a 1 us ramp. The guesses are the node
-    voltages at the last point, device-internal nodes left out.
+    The run ramps VDD to 3.3 V at the middle codes and 27 C and keeps the last
+    0.4 us of 11 us after the ramp; the start-up row allows 50 us, and the
+    typical part settles 5.9 us after a 1 us ramp. A ramp that stops is
+    followed by the next. The guesses are the node voltages at the last
+    point, device-internal nodes left out.
     """
-    where = folder / "start"
-    where.mkdir(exist_ok=True)
-    control = "\n".join([
-        "set filetype=ascii",
-        f"option temp = {trim.COLD_C}",
-        "* the start-up bench's settings, which carry Q1 through the knee of the diodes",
-        "option reltol=1e-3 gmin=1e-10",
-        f"tran 100n {START_STOP_US}u {START_KEEP_US}u 200n",
-        "write start.raw",
-    ])
-    text = deck(header, netlist, trim.MIDDLE, control,
-                supply=f"PWL(0 0 {START_RAMP_US}u {TESTER_SUPPLY})").replace("save v(outp) v(vdd)\n", "")
-    (where / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True)
-    (where / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
-        raise BenchError(f"ngspice failed on the start-up; see {where / 'run.log'}")
-    guesses = where / "nodeset.inc"
-    guesses.write_text("".join(f".nodeset v({name})={value:.6g}\n"
-                               for name, value in last_voltages(where / "start.raw").items()))
-    return guesses
+    failures = []
+    for number, ramp in enumerate(START_RAMPS_US):
+        where = folder / f"start_{number}"
+        where.mkdir(exist_ok=True)
+        stop = ramp + START_SETTLE_US
+        control = "\n".join([
+            "set filetype=ascii",
+            f"option temp = {trim.COLD_C}",
+            "* the start-up bench's settings, which carry Q1 through the knee of the diodes",
+            "option reltol=1e-3 gmin=1e-10",
+            f"tran 100n {stop:g}u {stop - START_KEEP_US:g}u 200n",
+            "write start.raw",
+        ])
+        text = deck(header, netlist, trim.MIDDLE, control,
+                    supply=f"PWL(0 0 {ramp:g}u {TESTER_SUPPLY})").replace("save v(outp) v(vdd)\n", "")
+        (where / "run.sp").write_text(text)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True)
+        (where / "run.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
+            failures.append(f"{ramp:g} us ramp")
+            continue
+        guesses = where / "nodeset.inc"
+        guesses.write_text("".join(f".nodeset v({name})={value:.6g}\n"
+                                   for name, value in last_voltages(where / "start.raw").items()))
+        return guesses
+    raise BenchError(f"ngspice failed on every start-up ({', '.join(failures)}); see {folder}/start_*/run.log")
 
 
 def last_voltages(path):

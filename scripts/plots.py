@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, ".")
-from okaref import function, loop, measure, stimulus  # noqa: E402
+from okaref import function, linearity, loop, measure, stimulus  # noqa: E402
 
 
 def style(axis, xlabel, ylabel):
@@ -72,9 +72,27 @@ def plot_startup(source, target):
     figure.savefig(target, dpi=90)
 
 
-PLOTS = {"transfer": plot_transfer, "loop": plot_loop, "startup": plot_startup}
+def plot_linearity(source, target):
+    codes = stimulus.LINEARITY_CODES
+    time, waves = measure.read_waves(source, ["outp", "outn"])
+    outp, _ = linearity.held_values(time, waves["outp"], len(codes))
+    measured = dict(zip(codes, outp))
+    weights = [measured[2 ** k] - measured[0] for k in range(10)]
+    dnl, inl = measure.dnl_inl(measure.transfer_from_weights(measured[0], weights))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    top.plot(np.arange(len(dnl)), dnl, lw=0.8)
+    top.set_ylabel("DNL (LSB)")
+    bottom.plot(np.arange(len(inl)), inl, lw=0.8)
+    style(bottom, "code", "INL (LSB)")
+    top.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+PLOTS = {"transfer": plot_transfer, "loop": plot_loop, "startup": plot_startup,
+         "linearity": plot_linearity}
 
 if __name__ == "__main__":
     if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
-        sys.exit("usage: plots.py transfer|loop|startup RESULT.txt OUT.png")
+        sys.exit("usage: plots.py transfer|loop|startup|linearity RESULT.txt OUT.png")
     PLOTS[sys.argv[1]](sys.argv[2], sys.argv[3])
