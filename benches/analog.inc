@@ -35,8 +35,7 @@ CWOP   outp  0     0.2p
 CWON   outn  0     0.2p
 
 * A 1 TOhm shunt on every node, as in macro.inc. Without it the slow ramps
-* run past 10 minutes; with it the tt ramps stop at Q1 with a time step too
-* small (Design failures, entry 14), so the startup row stays open at tt.
+* run past 10 minutes (Design failures, entry 14).
 .option rshunt=1e12
 
 * output loads

@@ -37,9 +37,12 @@ BRAMP  ramp   0  V = {ramp_us}
 .tran 100n {ramp_us*1u + 60u} 0 200n
 .control
 set num_threads=1
-* Q1 stopped the slow 100 us ramp with a time step too small at 28 us. A
-* 1e-10 S gmin and a looser reltol carry it through the knee of the diodes.
-option reltol=1e-3 gmin=1e-10
+* The ramp crosses Q1's diode knee while the injector gate snaps over, and
+* the second-order gear steps with the Sparse solver stopped there with a time
+* step too small (Design failures, entries 9 and 14). Backward Euler
+* (maxord=1), the KLU solver, 50 iterations a step and a 1e-10 S gmin carry
+* both ramps through at every corner.
+option klu maxord=1 itl4=50 gmin=1e-10
 save v(outp) v(ramp)
 run
 wrdata startup.txt v(outp) v(ramp)

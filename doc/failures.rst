@@ -147,9 +147,26 @@ and both fast ramps settle (5.91 and 2.84 us), but the slow ramps ran past
 Q1 at 66 to 68 us (VDD near 2.0 V, while the injector releases and the
 amplifier holds vbp near 0 V) with the shunt at 1e10, 1e11 or 1e12, a
 maximum step of 20 ns, itl4 = 100, gmin up to 1e-8, looser abstol and vntol,
-or the trapezoidal method. The bench keeps 1e12, which settles the slow
-corner that the start-up case is about; the startup row stays open at tt
-and the startup_mismatch row stays open, each with this reason. Not fixed.
+or the trapezoidal method. The bench kept 1e12, which settles the slow
+corner that the start-up case is about.
+
+Later runs, all with rshunt = 1e12, changed the solver and the integration
+order instead. The trace of the first slow mismatch sample shows two places
+where the state snaps: near 28 us (VDD 0.84 V) the injector gate falls from
+VDD to 0 V and pulls va 15 mV below ground, and near 66 us the amplifier
+holds vbp at 27 mV while the unit cascodes leave triode and outp rises by
+0.3 V in 0.3 us. With the KLU solver and reltol = 1e-3 the tt 1 us ramp and
+the slow 100 us ramp stop; with KLU and reltol = 1e-4 both tt ramps settle
+and the slow 100 us ramp stops at 66 us. On the first slow mismatch sample,
+chgtol = 1e-11, reltol = 1e-5, abstol = 1e-14, the trapezoidal method and
+the default gmin still stop, and trtol = 50 runs through but stops other
+samples at 26 to 28 us. Backward Euler (maxord = 1) with KLU, itl4 = 50 and
+gmin = 1e-10 settles both ramps at every corner (6.33 and 3.36 us at tt,
+5.79 and 3.26 us at slow, 6.41 and 3.24 us at fast, 5 of 5 mismatch samples
+at fast) and is what the bench now runs, so the startup row is measured.
+Four of the five mismatch samples at slow still stop at 65.7 us, so the
+startup_mismatch row stays open with this reason. Not fixed for the
+mismatch samples.
 
 15 Trim start-up transient stopped at slow and fast
 ===================================================
@@ -161,3 +178,18 @@ with the MOS mismatch turned off, and with a node shunt of 1e11 or 1e12 it
 still stopped. With a 10 ns ramp the five samples tried all start up and end
 at their operating points (505 to 516 mV); a 10 us ramp started four of
 five. The bench now tries a 10 ns ramp, then 1 us, then 10 us.
+
+16 CI over its time aim
+=======================
+
+A whole CI run took about 45 minutes on 8 cores against its 30-minute aim.
+Each ngspice run spends most of its time loading the PSP and rppd models
+(285 of 337 s of transient analysis in the function run at tt with KLU, 315 of 405 s with Sparse), so a faster
+matrix solver helps little. The KLU solver took 350 s against 434 s for the
+Sparse solver in the same function run at tt and gave the same figures at
+tt, slow and fast, so the function bench runs with KLU. In the linearity
+bench KLU left 7 of 30 mismatch samples at tt without an operating point,
+so the linearity and trim benches keep the Sparse solver. A looser reltol of
+1e-3 made the function run take 264 s but halved the unit drain excursion
+that the bench prints (26.8 against 49.3 mV), so it was not taken. Still
+open.
