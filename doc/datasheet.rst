@@ -110,7 +110,177 @@ whose forward Gummel data start at 0.3 V.
 4 Results
 =========
 
-RESULTS_SECTION
+All figures in this section are from the CI run of commit 38851b0 on
+2026-12-23 (``signoff run signoff/okaref.toml``), from the schematic with
+junction areas and estimated wire loads; no block is drawn yet. A range is
+the lowest to highest value over the mismatch samples, with their count. The
+startup row gives the 1 us and the 100 us supply ramp. Open rows stand in
+the pending list with their reasons (Design failures, entries 14 to 18).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Status
+   * - function_typical
+     - ≤ 1 LSB
+     - 0.0068
+     - 
+     - 
+     - met
+   * - function
+     - ≤ 1 LSB
+     - 0.0068
+     - 0.0068
+     - 0.0068
+     - met
+   * - full_scale
+     - ≥ -2, ≤ 2 mV
+     - -0.967 to 0.9062 (10)
+     - -0.5299 to 1.168 (10)
+     - -0.9898 to 0.9404 (10)
+     - met
+   * - full_scale_untrimmed
+     - stretch mV
+     - -4.587 to 5.871 (10)
+     - -1.837 to 8.643 (10)
+     - -6.318 to 4.114 (10)
+     - stretch, printed
+   * - drift
+     - ≤ 80 ppm/C
+     - 7.914 to 29.38 (10)
+     - 6.802 to 22.64 (10)
+     - 7.806 to 25.57 (10)
+     - met
+   * - supply_sensitivity
+     - ≤ 1 mV
+     - 0.0354 to 0.1146 (10)
+     - 0.0363 to 0.1093 (10)
+     - 0.0379 to 0.0822 (10)
+     - met
+   * - supply_current
+     - ≤ 1 mA
+     - 0.5895
+     - 
+     - 
+     - met
+   * - dnl
+     - ≤ 1 LSB
+     - 0.09308 to 0.4175 (26)
+     - 0.09721 to 0.4495 (30)
+     - 0.08842 to 0.3907 (30)
+     - open, not measured
+   * - inl
+     - ≤ 3 LSB
+     - 0.06999 to 0.2444 (26)
+     - 0.07073 to 0.2602 (30)
+     - 0.06699 to 0.2401 (30)
+     - open, not measured
+   * - dnl_stretch
+     - ≤ 0.5, stretch LSB
+     - 0.09308 to 0.4175 (26)
+     - 0.09721 to 0.4495 (30)
+     - 0.08842 to 0.3907 (30)
+     - stretch, printed
+   * - settling
+     - ≤ 80 ns
+     - 45.69
+     - 50.46
+     - 41.33
+     - met
+   * - loop_phase_margin
+     - ≥ 60 deg
+     - 80.39
+     - 79.77
+     - 80.31
+     - met
+   * - startup
+     - ≤ 50 us
+     - 6.331 / 3.363
+     - 5.787 / 3.262
+     - 6.409 / 3.24
+     - met
+   * - model_full_scale
+     - ≤ 1 mV
+     - not built
+     - not built
+     - not built
+     - open
+   * - sfdr
+     - ≥ 60, stretch dBc
+     - not built
+     - not built
+     - not built
+     - stretch, not built
+   * - logic_bench
+     - ≤ 0
+     - not built
+     - not built
+     - not built
+     - open
+   * - logic_reset
+     - ≤ 0
+     - not built
+     - not built
+     - not built
+     - open
+   * - flow_violations
+     - ≤ 0
+     - not built
+     - not built
+     - not built
+     - open
+   * - flow_setup_slack
+     - ≥ 0 ns
+     - not built
+     - not built
+     - not built
+     - open
+   * - flow_hold_slack
+     - ≥ 0 ns
+     - not built
+     - not built
+     - not built
+     - open
+   * - startup_mismatch
+     - ≤ 50 us
+     - 
+     - 3.229 (1 of 5 samples; 4 stop)
+     - 
+     - open, not measured
+   * - trim_ends
+     - ≤ 0.3 mV
+     - 0.9802 at (0, 0), 85 C; 0.2020 elsewhere
+     - 
+     - 
+     - open
+
+The function bench runs the whole macro with its register at 10 MS/s. Its
+worst settled error is 0.0068 LSB at every corner, full scale spans 511.84,
+512.98 and 509.87 mV at tt, slow and fast, and one unit's drain moves by
+49.3, 44.5 and 63.1 mV at the 511 to 512 step.
+
+.. image:: transfer.png
+
+The reference loop has a 94.5 dB loop gain at DC and crosses over at
+158 kHz at tt with 80.4 degrees of margin, both arrays on vbp.
+
+.. image:: loop.png
+
+At tt, full scale settles to within 0.5 mV 6.33 us after the end of a 1 us
+supply ramp.
+
+.. image:: startup.png
+
+DNL and INL of the slow mismatch sample with the largest DNL (sample 15),
+computed from its measured bit weights at the middle trim codes: the 511 to
+512 carry sets the DNL.
+
+.. image:: linearity.png
 
 5 Blocks
 ========
@@ -170,11 +340,76 @@ scale at 27 C lies within 1.2 mV of 511.5 mV, and takes the one whose 27 to
 over -40 to 85 C is smallest. It refuses a missing, repeated, non-finite or
 implausible reading and a probe that moves full scale the wrong way
 (``okaref/trim.py``). The trim_ends bench compares the fit with transistor
-full scale at the four end pairs of both trims (TRIM_ENDS_RESULT).
+full scale at the four end pairs of both trims. In the CI run of commit
+38851b0 at tt it lies within 0.16 mV at all four pairs at 27 C and within
+0.21 mV at three of them at 85 C, but 0.98 mV above transistors at
+trim_r0 = 0, trim_r12 = 0 at 85 C, the pair furthest from the three
+readings; that row is open (Design failures, entry 18).
 
 7 Benches
 =========
 
 The benches below are run by ``signoff run signoff/okaref.toml``.
 
-BENCH_TABLE
+The CPU minutes below are from the same CI run, as printed by
+``python3 scripts/cputime.py build/signoff/okaref/spec``: each ngspice run is
+one thread and ran with at most 8 runs on the 8 cores. The whole CI run took
+40.5 minutes, over its 30-minute aim (Design failures, entry 16).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Runs
+     - CPU min, total
+     - median / max a run
+   * - function
+     - whole macro with register, reset, carries, 33-code ramp and full-scale
+       steps at 10 MS/s; KLU solver
+     - 3
+     - 24.1
+     - 8.0 / 8.1
+   * - trim
+     - start-up, three readings at 27 and 85 C, procedure, repeat, VDD and
+       temperature sweeps of the chosen codes, 10 samples a corner
+     - 30
+     - 105.7
+     - 2.5 / 11.8
+   * - trim_ends
+     - readings and the four end pairs at 27 and 85 C, tt
+     - 1
+     - 5.0
+     - 5.0
+   * - linearity
+     - 22 codes held 250 ns each, 30 samples a corner
+     - 90
+     - 78.4
+     - 0.8 / 1.5
+   * - settling
+     - code 0 to 1023 and back, 400 ns a step
+     - 3
+     - 4.6
+     - 1.4 / 1.9
+   * - current
+     - supply current over full-scale steps at 10 MS/s
+     - 1
+     - 3.0
+     - 3.0
+   * - loop
+     - AC loop gain by double injection
+     - 3
+     - 2.0
+     - 0.3 / 1.4
+   * - startup
+     - 1 and 100 us supply ramps, and 5 samples at slow
+     - 11
+     - 20.8
+     - 1.6 / 4.7
+   * - fault swapped_msb_lines
+     - function at tt on the patched copy
+     - 1
+     - 6.6
+     - 6.6
+
+The benches take 243.5 CPU minutes and the fault 6.6 more.

@@ -125,5 +125,7 @@ reason for none, and the run or test that covers it.
      - Held on transistors: C + A/R0 + B/R1 still missed by 2.17 mV at the
        trim ends (tt). The fit now follows the circuit: Q2's current through
        the R0 segments above the tap, VBE1's shift with Q1's current, and
-       the bypass switches' on resistance, with C; it misses by 0.20 mV.
-     - procedure tests; trim_ends row at tt; full_scale row
+       the bypass switches' on resistance, with C. In the CI run it lies
+       within 0.16 mV at all four end pairs at 27 C, but 0.98 mV above
+       transistors at the far pair (0, 0) at 85 C; that row stays open.
+     - procedure tests; trim_ends row at tt (open); full_scale row

@@ -193,3 +193,31 @@ so the linearity and trim benches keep the Sparse solver. A looser reltol of
 1e-3 made the function run take 264 s but halved the unit drain excursion
 that the bench prints (26.8 against 49.3 mV), so it was not taken. Still
 open.
+
+17 Linearity operating point lost at tt
+=======================================
+
+In the CI run of commit 38851b0, 4 of the 30 mismatch samples of the
+linearity bench at tt (samples 2, 11, 12 and 26) found no operating point:
+gmin stepping, source stepping and the transient fallback all failed, with
+NaN in the reference's nodes and Q1 named at the last step. Slow and fast
+found all 30. The node guesses of the function bench brought three of the
+four through but not sample 26. A gmin of 1e-10 S, which ngspice puts across
+the npn junctions only, brought all four through, but the whole bench with
+it then lost samples 5, 10, 23 and 27 at tt instead. The bench keeps its
+settings, and the dnl and inl rows stay open as not measured at tt. A start
+from a supply ramp, as the trim bench does, is the next thing to try. Not
+fixed.
+
+18 Trim fit at its far corner at 85 C
+=====================================
+
+In the same CI run the trim_ends bench found the fit within 0.21 mV of
+transistor full scale at seven of the eight end points, but 0.98 mV above it
+at trim_r0 = 0, trim_r12 = 0 at 85 C, the pair furthest from all three
+readings, where full scale is 545.7 mV. The same pair at 27 C is within
+0.15 mV. The term that the fit lacks there is not found yet. The chosen
+codes stay near the middle, and the full_scale, drift and supply rows judge
+them on transistors at every corner, but the trim_ends row stays open with
+this figure. Not fixed.
+

@@ -4,9 +4,11 @@
 # ----------------------------------------------------------------------------
 """Print each bench's ngspice time from the run folders of a sign-off run.
 
-Every ngspice run of the benches is one thread, so its wall time from the
-start of its command (run.log.cmd written) to its last log line (run.log
-written) is its CPU time, as long as no more runs than cores ran at once.
+Every ngspice run of the benches is one thread, and a command bench runs its
+ngspice runs one after another, so the wall time from the start of a run
+(run.log.cmd or command.log.cmd written) to its last log line (run.log or
+command.log written) is its CPU time, as long as no more runs than cores ran
+at once.
 Usage: python3 scripts/cputime.py build/signoff/okaref/spec
 """
 import statistics
@@ -15,10 +17,11 @@ from pathlib import Path
 
 
 def run_minutes(folder):
-    """Minutes of each ngspice run under folder, from its command and log times."""
+    """Minutes of each run under folder, from its command and log times."""
     minutes = []
-    for command in sorted(Path(folder).rglob("run.log.cmd")):
-        log = command.with_name("run.log")
+    commands = sorted(Path(folder).rglob("run.log.cmd")) + sorted(Path(folder).rglob("command.log.cmd"))
+    for command in commands:
+        log = command.with_name(command.name[:-len(".cmd")])
         if not log.exists():
             raise SystemExit(f"{log}: missing, so the run's time is unknown")
         minutes.append((log.stat().st_mtime - command.stat().st_mtime) / 60)
@@ -37,7 +40,7 @@ def main(argv):
     for bench in benches:
         minutes = run_minutes(bench)
         if not minutes:
-            sys.exit(f"{bench}: no ngspice runs")
+            sys.exit(f"{bench}: no runs")
         grand += sum(minutes)
         print(f"{bench.name:10s} {len(minutes):5d} {sum(minutes):10.1f} "
               f"{statistics.median(minutes):11.2f} {max(minutes):8.2f}")
