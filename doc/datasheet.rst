@@ -354,7 +354,8 @@ The benches below are run by ``signoff run signoff/okaref.toml``.
 The CPU minutes below are from the same CI run, as printed by
 ``python3 scripts/cputime.py build/signoff/okaref/spec``: each ngspice run is
 one thread and ran with at most 8 runs on the 8 cores. The whole CI run took
-40.5 minutes, over its 30-minute aim (Design failures, entry 16).
+40.5 minutes, and the CI run of commit 4f90f8b 45.3 minutes, over the
+30-minute aim (Design failures, entry 16).
 
 .. list-table::
    :header-rows: 1

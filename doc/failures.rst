@@ -182,7 +182,8 @@ five. The bench now tries a 10 ns ramp, then 1 us, then 10 us.
 16 CI over its time aim
 =======================
 
-A whole CI run took about 45 minutes on 8 cores against its 30-minute aim.
+A whole CI run took 40.5 minutes on 8 cores for commit 38851b0 and 45.3
+minutes for commit 4f90f8b, against its 30-minute aim.
 Each ngspice run spends most of its time loading the PSP and rppd models
 (285 of 337 s of transient analysis in the function run at tt with KLU, 315 of 405 s with Sparse), so a faster
 matrix solver helps little. The KLU solver took 350 s against 434 s for the

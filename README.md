@@ -34,7 +34,8 @@ All figures are from the CI run of commit 38851b0 on 2026-12-23
 inl and trim_ends rows had no pending entry yet; they are listed now), as
 printed by `python3 scripts/results.py build/signoff/okaref`. A range gives the lowest and highest value over the
 mismatch samples, with their count; the startup row gives the 1 us and the
-100 us ramp. Nothing here is from a drawn or extracted layout.
+100 us ramp. The CI run of commit 4f90f8b gave the same figures and ended in
+SIGNOFF OPEN. Nothing here is from a drawn or extracted layout.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
