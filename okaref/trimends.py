@@ -4,8 +4,8 @@
 """Check the trim fit where it extrapolates furthest.
 
 The part starts up and the six tester readings are taken as in the trim
-bench, and fitted as
-FS = C + A / R0(i) + B / R1(j) at 27 and 85 C. The part is then simulated at
+bench, and fitted at 27 and 85 C by the trim procedure's circuit model
+(C, A and B a temperature, trim.basis). The part is then simulated at
 the four end pairs of trim_r0 and trim_r12, and each full scale is compared
 with the fit's prediction at both temperatures. The procedure accepts a pair
 predicted within 1.2 mV of 511.5 mV, and 0.5 mV goes to the supply, so the

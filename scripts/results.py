@@ -16,7 +16,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ["tt", "slow", "fast"]
 LINE = re.compile(r"^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$")
 
 
@@ -36,20 +35,22 @@ def read_figures(folder):
     return figures
 
 
-def rows(root):
+def configuration():
+    """Corner names and spec rows of the locked limits and the project."""
     limits = tomllib.loads(Path("signoff/okaref.limits.toml").read_text())
     project = tomllib.loads(Path("signoff/okaref.toml").read_text())
-    return limits["spec"] + project.get("spec", [])
+    return [corner["name"] for corner in limits["corner"]], limits["spec"] + project.get("spec", [])
 
 
-def values(spec_root, figure, corner, ramp=None, samples=None):
+def values(spec_root, figure, corner, ramp, sampled):
+    """The figure from each run of one corner (and ramp) of a row, its samples alone if sampled."""
     bench, name = figure.split(".")
     found = []
     for folder in sorted((spec_root / bench).glob(f"{corner}*")):
         label = folder.name
         if ramp is not None and not re.search(rf"ramp_us_{ramp}(_|$)", label):
             continue
-        if samples is not None and ("sample" in label) != samples:
+        if ("sample" in label) != sampled:
             continue
         figures = read_figures(folder)
         if name in figures:
@@ -82,24 +83,24 @@ def main(argv):
     run = Path(argv[1])
     report = json.loads((run / "report.json").read_text())
     status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
-    print("| Row | Limit | tt | slow | fast | Status |")
-    print("|---|---|---|---|---|---|")
-    for spec in rows(run):
+    corner_names, specs = configuration()
+    print("| Row | Limit | " + " | ".join(corner_names) + " | Status |")
+    print("|---|---|" + "---|" * len(corner_names) + "---|")
+    for spec in specs:
         if not (run / "spec" / spec["figure"].split(".")[0]).is_dir():
-            cells = ["not built"] * 3
+            cells = ["not built"] * len(corner_names)
         else:
-            corners = spec.get("corners", CORNERS)
+            corners = spec.get("corners", corner_names)
             sampled = "samples" in spec
             ramps = spec.get("at", {}).get("ramp_us", [None])
             cells = []
-            for corner in CORNERS:
+            for corner in corner_names:
                 if corner not in corners:
                     cells.append("")
                     continue
                 found = []
                 for ramp in ramps:
-                    found += values(run / "spec", spec["figure"], corner, ramp,
-                                    sampled if spec["figure"].startswith("startup") else None)
+                    found += values(run / "spec", spec["figure"], corner, ramp, sampled)
                 cells.append(text(found, sampled))
         print(f"| {spec['name']} | {limit_text(spec)} | " + " | ".join(cells)
               + f" | {status.get(spec['name'], 'printed only')} |")
