@@ -29,8 +29,8 @@ reason for none, and the run or test that covers it.
      - The zero-TC ratio assumed dVBE/dT = -1.8 mV/K. The kit's npn13G2 gives
        about -1.2 mV/K, so R1/R0 = 10 leaves about +480 ppm/C before trim.
      - serious
-     - R0 and R1 set on the kit. The typical corner gives 13.7 segments for R0
-       and 104.5 for R1 at the middle codes (R1/R0 = 7.6).
+     - R0 and R1 set on the kit. At the middle codes R0 is 16.0 segments
+       and R1 104.5 (R1/R0 = 6.5).
      - drift row at every corner and sample; the trim bench prints the
        untrimmed 27 to 85 C slope
    * - R2
@@ -125,7 +125,67 @@ reason for none, and the run or test that covers it.
      - Held on transistors: C + A/R0 + B/R1 still missed by 2.17 mV at the
        trim ends (tt). The fit now follows the circuit: Q2's current through
        the R0 segments above the tap, VBE1's shift with Q1's current, and
-       the bypass switches' on resistance, with C. In the CI run it lies
-       within 0.16 mV at all four end pairs at 27 C, but 0.98 mV above
-       transistors at the far pair (0, 0) at 85 C; that row stays open.
-     - procedure tests; trim_ends row at tt (open); full_scale row
+       the bypass switches' on resistance, with C. It lies within 0.20 mV of
+       transistors at all four end pairs at 27 and 85 C. The 0.98 mV once
+       seen at (0, 0) and 85 C was a wrong operating point (Design failures,
+       entry 20).
+     - procedure tests; trim_ends row at tt; full_scale row
+
+3 Review of the first landing
+=============================
+
+The landed circuit was read netlist by netlist and its clean-clone CI run
+was repeated. The following table lists each failing case in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Four of 30 linearity samples at tt found no operating point, so dnl
+       and inl were not measured.
+     - serious
+     - Every sample starts with uic from a 10 ns supply ramp and holds its
+       codes in the same transient. The post refuses a run whose full scale
+       moves by more than 0.05 LSB between the end of the start-up and the
+       last hold (Design failures, entry 19).
+     - dnl and inl rows, 30 samples at tt, slow and fast
+   * - L2
+     - CI took 254 CPU minutes, over two hours on 2 cores.
+     - serious
+     - Node guesses without the code-dependent nodes, the trim readings and
+       the verification in one ngspice run each, coarser sweeps that keep
+       their end points, and a linearity run of 17 holds after a ramp start
+       (Design failures, entries 19 and 20).
+     - CPU time of each bench from scripts/cputime.py on the CI run, in the
+       datasheet
+   * - L3
+     - Four of five start-up samples at slow stop in the simulator 65.7 us
+       into the 100 us ramp.
+     - serious
+     - Not fixed yet.
+     - startup_mismatch row, listed in the pending list
+   * - L4
+     - The whole circuit finds no operating point at fast, 85 C and 3.0 V.
+     - serious
+     - Not fixed yet. The clocked benches still start from an operating
+       point.
+     - crossing runs, listed in the pending list
+   * - L5
+     - Five R1/R2 bypass switches in series are 0.57 % of R1, against the
+       0.1 % rule.
+     - minor
+     - Not fixed yet. The trim fit carries their on resistance at 27 and
+       85 C.
+     - trim_ends row
+   * - L6
+     - The review table gave 13.7 segments for R0 at the middle codes, where
+       the netlist has 16.0.
+     - minor
+     - Corrected in R1 above.
+     - this table

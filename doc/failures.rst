@@ -192,8 +192,11 @@ tt, slow and fast, so the function bench runs with KLU. In the linearity
 bench KLU left 7 of 30 mismatch samples at tt without an operating point,
 so the linearity and trim benches keep the Sparse solver. A looser reltol of
 1e-3 made the function run take 264 s but halved the unit drain excursion
-that the bench prints (26.8 against 49.3 mV), so it was not taken. Still
-open.
+that the bench prints (26.8 against 49.3 mV), so it was not taken. A
+function run at tt with itl4 = 40 took the same 45866 iterations and 2698
+rejected time points as with the default, so its rejections come from the
+truncation error and not from Newton. The trim and linearity benches carry
+the cut instead (entries 19 and 20).
 
 17 Linearity operating point lost at tt
 =======================================
@@ -205,10 +208,9 @@ NaN in the reference's nodes and Q1 named at the last step. Slow and fast
 found all 30. The node guesses of the function bench brought three of the
 four through but not sample 26. A gmin of 1e-10 S, which ngspice puts across
 the npn junctions only, brought all four through, but the whole bench with
-it then lost samples 5, 10, 23 and 27 at tt instead. The bench keeps its
-settings, and the dnl and inl rows stay open as not measured at tt. A start
-from a supply ramp, as the trim bench does, is the next thing to try. Not
-fixed.
+it then lost samples 5, 10, 23 and 27 at tt instead. Fixed by
+starting every sample from a supply ramp in a transient with no operating
+point (entry 19).
 
 18 Trim fit at its far corner at 85 C
 =====================================
@@ -220,5 +222,60 @@ readings, where full scale is 545.7 mV. The same pair at 27 C is within
 0.15 mV. The term that the fit lacks there is not found yet. The chosen
 codes stay near the middle, and the full_scale, drift and supply rows judge
 them on transistors at every corner, but the trim_ends row stays open with
-this figure. Not fixed.
+this figure. Fixed: the reading was a wrong operating point, not a missing
+term of the fit (entry 20). The same pair now reads 546.90 mV at 85 C, a
+start-up transient held at 85 C settles at 546.97 mV, and all eight end
+points lie within 0.20 mV of the fit.
 
+19 Linearity start-up stopped at Q1 at slow
+==========================================
+
+The linearity bench now starts each sample with uic from a 10 ns ramp of
+VDD and the code lines, and holds its codes in the same transient. With
+the trim start's reltol of 1e-3 and gmin of 1e-10 on KLU, 8 of 30 samples
+at slow stopped at Q1 with a time step too small 0.26 us into the run, as
+the reference turned on. The Sparse solver and itl4 = 50 stopped them too.
+A trtol of 20 or 50 from the start stopped slow samples, and 200 stopped
+one 3.2 ns into the ramp. Backward Euler, or reltol = 1e-4 for the whole
+start, carried every sample but cost two to four times as much. Changing
+maxord in the middle of the run stopped every sample tried. The bench now
+runs reltol = 1e-3 with trtol = 50 for the first 0.1 us, reltol = 1e-4 with
+the default trtol of 7 from 0.1 to 0.4 us, and reltol = 1e-3 with
+trtol = 200 after that, which measures all 90 samples at tt, slow and fast.
+Their DNL and INL differ from the old bench's by at most 0.0002 LSB on the
+26 tt samples that both measured. Note that a resume after an aborted
+ngspice run starts the transient again from time 0 and writes a whole
+record, so the deck checks the time reached at each stop and quits with an
+error when it falls short.
+
+20 Trim runs in gmin stepping, and readings from a transient operating point
+============================================================================
+
+A trim run at tt took 2.7 minutes in the median and up to 13 minutes at
+fast. No fallback ramp was involved. The node guesses from the start-up at
+the middle codes also held the trim lines, their inverses and the R0 tap
+multiplexer, which follow the code, so at every code whose top trim_r0 bit
+differs from the middle code (the probe code 0, a chosen code 7) each
+operating point fell into gmin or source stepping, for 520 to 655 s in a
+verify run. With 1569 guesses each Newton iteration of an operating point
+also took about 0.4 s, because ngspice scans every equation for every guess
+that it holds. Where both steppings failed, ngspice fell back on a transient
+operating point, and sweeps continued from it ended on a wrong state: the
+trim_r0 probe of tt sample 6 read 4.7 mV low at 85 C, which moved that
+sample's codes from (8, 17) to (9, 20) and its drift from 22.8 to
+29.4 ppm/C, and the far pair of the trim_ends bench read 1.18 mV low (entry
+18). The guesses now leave out the code-dependent nodes, the thermal and
+device-internal nodes and the inner nodes of resistor chains (448 remain),
+an operating point takes about 2 s, and a DC run that falls back on a
+transient operating point is refused. The six readings run in one ngspice
+process and the verification in another, with each trim setting reached by
+alterparam and reset, and the verify run ends by repeating the first
+reading, which must agree within 0.01 mV. The supply sweep steps by
+0.15 V and the drift legs by 6.7 C below 27 C and 11.6 C above it, each
+with 3.0, 3.3 and 3.6 V or -40, 27 and 85 C as points. On eight samples
+these grids lie within 0.065 ppm/C of a 5 C sweep at reltol = 1e-6, where
+the old 5 C sweep at reltol = 1e-4 was off by 0.16 to 0.21 ppm/C. A cold leg
+of 13.4 C steps lost Newton at code 7 and fell into gmin stepping, so it
+was not taken. The 30 runs took 25.8 CPU minutes against 118 for the old
+bench on the same samples, and 29 of them give the same codes and figures
+within 0.001 mV and 0.18 ppm/C.

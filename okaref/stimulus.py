@@ -28,8 +28,8 @@ SETTLING_CODES = [0, 1023, 0]
 
 CURRENT_CODES = [0, 1023] * 5
 
-# code 0, each bit alone, the major carries, full scale
-LINEARITY_CODES = ([0] + [2 ** k for k in range(10)]
+# code 0, each bit alone with the major carries read as the pairs 2^k - 1, 2^k, full scale
+LINEARITY_CODES = ([0] + [2 ** k for k in range(5)]
                    + [code for k in range(5, 10) for code in (2 ** k - 1, 2 ** k)]
                    + [1023])
 
@@ -85,29 +85,38 @@ def sources(codes, hold=1):
     return "\n".join(lines) + "\n"
 
 
+LINEARITY_RAMP_S = 10e-9
+LINEARITY_KNEE_S = (0.1e-6, 0.4e-6)
+LINEARITY_START_S = 12e-6
 LINEARITY_HOLD_S = 250e-9
-LINEARITY_STEP_S = 20e-9
+LINEARITY_STEP_S = 200e-9
 
 
 def held_sources(codes):
-    """Bit sources that hold each code of the list for LINEARITY_HOLD_S.
+    """Supply ramp and bit sources of the linearity transient.
 
-    Code k is held from k * LINEARITY_HOLD_S and read at the end of its
-    hold, when the outputs have settled to a DC operating point (the
-    settling row allows 80 ns to 0.25 mV). The bits move with EDGE_S edges
-    through SOURCE_OHMS, so the switching inverters pass their thresholds in
-    the transient, where Newton follows them, and not in a DC sweep, where
-    they fall into gmin stepping at slow.
+    VDD and the code lines ramp together in LINEARITY_RAMP_S to full scale
+    (code 1023), which the reference holds while it starts up and settles
+    until LINEARITY_START_S. Code k of the list is then held from
+    LINEARITY_START_S + k * LINEARITY_HOLD_S, and every hold ends in a DC
+    state (the settling row allows 80 ns to 0.25 mV). The bits move with
+    EDGE_S edges through SOURCE_OHMS, so the switching inverters pass their
+    thresholds in the transient, where Newton follows them. The knee times
+    go to the deck as .csparam values, at which its run changes the solver
+    options.
     """
-    lines = ["VDD    vdd    0  {vdd}"]
+    lines = [f"VDD    vdd    0  PWL(0 0 {LINEARITY_RAMP_S * 1e9:g}n {{vdd}})"]
     for bit in range(10):
-        changes = [(k * LINEARITY_HOLD_S, (code >> bit) & 1) for k, code in enumerate(codes)]
-        points = level_points(changes, 1, 0)
+        changes = [(0.0, 1)] + [(LINEARITY_START_S + k * LINEARITY_HOLD_S, (code >> bit) & 1)
+                                for k, code in enumerate(codes)]
+        points = [(0.0, 0)] + [(LINEARITY_RAMP_S, 1)] + level_points(changes, 1, 0)[1:]
         line = f"lo{bit}" if bit < 5 else f"hi{bit - 5}"
         lines += [f"VB{bit}    b{bit}_s  0  {pwl([(t, f'{{vdd*{v}}}') for t, v in points])}",
                   f"RB{bit}    b{bit}_s  {line}  {SOURCE_OHMS}"]
-    stop = len(codes) * LINEARITY_HOLD_S
-    lines.append(f".tran 1n {stop * 1e9:.1f}n 0 {LINEARITY_STEP_S * 1e9:.0f}n")
+    stop = LINEARITY_START_S + len(codes) * LINEARITY_HOLD_S
+    lines += [f".csparam linearity_knee_start = {LINEARITY_KNEE_S[0]:g}",
+              f".csparam linearity_knee_end = {LINEARITY_KNEE_S[1]:g}"]
+    lines.append(f".tran 100n {stop * 1e9:.1f}n 0 {LINEARITY_STEP_S * 1e9:.0f}n uic")
     return "\n".join(lines) + "\n"
 
 

@@ -10,13 +10,13 @@ the four end pairs of trim_r0 and trim_r12, and each full scale is compared
 with the fit's prediction at both temperatures. The procedure accepts a pair
 predicted within 1.2 mV of 511.5 mV, and 0.5 mV goes to the supply, so the
 fit must hold to 0.3 mV for an accepted pair to stay within the 2 mV limit.
+All settings are one run, which ends with the first reading again after its
+last reset.
 """
 
 import os
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from okaref import measure, trim, trimbench
 
@@ -31,22 +31,17 @@ def main():
 
     guesses = trimbench.start(folder, header, netlist)
 
-    def reading(name, setting):
-        sweeps, sweep = trimbench.tester_sweep()
-        where = trimbench.run(folder, name, header, netlist, setting, sweeps, guesses)
-        return trimbench.ends(trimbench.read_sweep(where, sweep), trimbench.TESTER_SUPPLY)
+    settings = trimbench.TESTER_SETTINGS + ENDS + [trim.MIDDLE]
+    values = trimbench.readings(folder, "readings", header, netlist, settings, guesses)
+    tester = len(trimbench.TESTER_SETTINGS)
+    if not trimbench.repeats(values[0], values[-1]):
+        raise trimbench.BenchError("the last reading does not repeat the first, so the mismatch moved")
 
-    settings = [trim.MIDDLE, (trim.PROBE_R0, trim.MIDDLE[1]), (trim.MIDDLE[0], trim.PROBE_R12)]
-    readings = []
-    for number, setting in enumerate(settings):
-        for temp, value in zip((trim.COLD_C, trim.HOT_C), reading(f"reading_{number}", setting)):
-            readings.append(trim.Reading(temp, *setting, value))
-    table = trim.check(readings)
+    table = trim.check(trimbench.tester_readings(values[:tester]))
     fits = {temp: trim.fit(table, temp) for temp in (trim.COLD_C, trim.HOT_C)}
 
     worst = 0.0
-    for r0_code, r12_code in ENDS:
-        measured = reading(f"end_{r0_code}_{r12_code}", (r0_code, r12_code))
+    for (r0_code, r12_code), measured in zip(ENDS, values[tester:-1]):
         for temp, value in zip((trim.COLD_C, trim.HOT_C), measured):
             error = value - trim.predict(fits[temp], r0_code, r12_code)
             label = f"end_{r0_code}_{r12_code}_{int(temp)}c"

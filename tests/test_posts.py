@@ -82,23 +82,36 @@ def test_settling_known_tau(tmp_path):
 # linearity
 # ----------------------------------------------------------------------------
 
-def linearity_file(tmp_path, weights, tail=0.0):
-    """Held codes with a settling edge; tail is a drift over each hold's last 50 ns."""
+def linearity_file(tmp_path, weights, tail=0.0, drift=0.0, stop=None):
+    """Start-up to full scale, then held codes with a settling edge each.
+
+    tail is a drift over each hold's last 60 ns, and drift a change of full
+    scale in LSB that grows evenly over the code window.
+    """
     codes = stimulus.LINEARITY_CODES
     hold = stimulus.LINEARITY_HOLD_S
-    time = np.arange(0, len(codes) * hold + 1e-12, 1e-9)
-    outp = np.zeros_like(time)
+    start = stimulus.LINEARITY_START_S
+    end = start + len(codes) * hold
+    time = np.arange(0, end + 1e-12, 1e-9)
+    if stop is not None:
+        time = time[time <= stop]
+    full_scale = float(np.sum(weights))
+    outp = full_scale * (1 - np.exp(-time / 0.5e-6))
     for k, code in enumerate(codes):
         value = sum(w for bit, w in enumerate(weights) if (code >> bit) & 1)
-        inside = (time >= k * hold) & (time < (k + 1) * hold)
-        since = time[inside] - k * hold
-        before = outp[np.nonzero(inside)[0][0] - 1] if k else value
+        inside = (time >= start + k * hold) & (time < start + (k + 1) * hold)
+        if not inside.any():
+            break
+        since = time[inside] - start - k * hold
+        before = outp[np.nonzero(inside)[0][0] - 1]
         late = np.clip((since - (hold - 60e-9)) / 60e-9, 0, 1)
         outp[inside] = value + (before - value) * np.exp(-since / 6e-9) + tail * late
-    outp[-1] = outp[-2]
-    outn = sum(weights) - outp
+    if time[-1] >= end:
+        outp[-1] = outp[-2]
+    gain = 1 + drift * LSB / full_scale * np.clip((time - start) / (end - start), 0, 1)
+    outn = (full_scale - outp) * gain
     path = tmp_path / "linearity.txt"
-    write_waves(path, time, [outp, outn])
+    write_waves(path, time, [outp * gain, outn])
     return path
 
 
@@ -109,6 +122,7 @@ def test_linearity_heavy_msb(tmp_path):
     assert figures["dnl_511_lsb"] == pytest.approx(0.6 * 1023 / (1023 + 0.6), rel=1e-3)
     assert figures["dnl_lsb"] == pytest.approx(figures["dnl_511_lsb"], rel=1e-6)
     assert figures["carry_check_lsb"] < 1e-9
+    assert figures["drift_window_lsb"] < 1e-6
 
 
 def test_linearity_light_msb(tmp_path):
@@ -124,6 +138,41 @@ def test_linearity_unsettled_hold_fails(tmp_path):
     assert figures["hold_drift_lsb"] < 0.01
     with pytest.raises(measure.MeasureError, match="end of its hold"):
         linearity.evaluate(linearity_file(tmp_path, weights, tail=0.05 * LSB))
+
+
+def test_linearity_window_drift_known(tmp_path):
+    weights = LSB * 2.0 ** np.arange(10)
+    figures = linearity.evaluate(linearity_file(tmp_path, weights, drift=0.02))
+    assert figures["drift_window_lsb"] == pytest.approx(0.02, rel=0.01)
+    figures = linearity.evaluate(linearity_file(tmp_path, weights, drift=-0.04))
+    assert figures["drift_window_lsb"] == pytest.approx(0.04, rel=0.01)
+
+
+@pytest.mark.parametrize("drift", [0.1, -0.1])
+def test_linearity_window_drift_fails(tmp_path, drift):
+    weights = LSB * 2.0 ** np.arange(10)
+    with pytest.raises(measure.MeasureError, match="over the code window"):
+        linearity.evaluate(linearity_file(tmp_path, weights, drift=drift))
+
+
+def test_linearity_unsettled_start_fails(tmp_path):
+    weights = LSB * 2.0 ** np.arange(10)
+    path = linearity_file(tmp_path, weights)
+    data = np.loadtxt(path)
+    time = data[:, 0]
+    last = (time > stimulus.LINEARITY_START_S - 60e-9) & (time < stimulus.LINEARITY_START_S)
+    data[last, 1] += 0.05 * LSB * (time[last] - time[last][0]) / 60e-9
+    np.savetxt(path, data)
+    with pytest.raises(measure.MeasureError, match="end of its hold"):
+        linearity.evaluate(path)
+
+
+@pytest.mark.parametrize("stop", [stimulus.LINEARITY_START_S - 100e-9,
+                                  stimulus.LINEARITY_START_S + 4 * stimulus.LINEARITY_HOLD_S])
+def test_linearity_short_record_fails(tmp_path, stop):
+    weights = LSB * 2.0 ** np.arange(10)
+    with pytest.raises(measure.MeasureError, match="record ends"):
+        linearity.evaluate(linearity_file(tmp_path, weights, stop=stop))
 
 
 def test_linearity_short_sweep_fails(tmp_path):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_trim.py: known answers and refusals of the trim procedure
+# test_trim.py: trim procedure and trim bench helpers
 # ----------------------------------------------------------------------------
 import itertools
 import math
@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from okaref import trim
+from okaref import measure, trim, trimbench
 from okaref.trim import Reading, TrimError
 
 HOT_FACTOR_PTAT = (trim.HOT_C + 273.15) / (trim.COLD_C + 273.15)
@@ -166,3 +166,103 @@ def test_part_out_of_range_fails():
              for r in readings(part)]
     with pytest.raises(TrimError, match="no code pair"):
         trim.solve(taken)
+
+
+# ----------------------------------------------------------------------------
+# Bench helpers
+# ----------------------------------------------------------------------------
+
+def test_trim_parameters_bit_order():
+    values = trimbench.trim_parameters((5, 18))
+    assert [values[f"trim_r0_{k}"] for k in range(4)] == [1, 0, 1, 0]
+    assert [values[f"trim_r12_{k}"] for k in range(5)] == [0, 1, 0, 0, 1]
+
+
+def test_guesses_leave_out_code_and_chain_nodes():
+    voltages = {
+        "outp": 0.51, "vbp": 1.07, "xref.va": 0.67, "xref.xbanba.tap3": 0.668,
+        "xcore.xlo3_1.gatep": 3.3, "xref.xbanba.r0p0": 0.663,
+        "t0_3": 3.3, "t12_0": 0.0, "xref.xbanba.t0_2b": 3.3, "xref.xbanba.m1_2": 0.67,
+        "xref.xbanba.xqa0.t": 0.0, "xref.xbanba.xqb4.s1": 2e-8, "xcore.xrn3_1.dt": 0.0,
+        "xref.xbanba.r1s40": 0.41, "xref.xbanba.r2b3_1": 0.04, "xref.xamp.r12": 0.04,
+        "xref.xamp.z3": 0.91, "xcore.strn7": 1e-9, "xref.xstart.rd2": 0.45,
+    }
+    lines = trimbench.nodesets(voltages).splitlines()
+    kept = [line.split("(")[1].split(")")[0] for line in lines]
+    assert kept == ["outp", "vbp", "xref.va", "xref.xbanba.tap3", "xcore.xlo3_1.gatep", "xref.xbanba.r0p0"]
+    assert lines[0] == ".nodeset v(outp)=0.51"
+
+
+def test_repeat_agrees_only_within_tolerance():
+    first = (509.1220, 508.1761)
+    assert trimbench.repeats(first, (509.1260, 508.1721))
+    for again in ((509.1340, 508.1761), (509.1220, 508.1641), (509.1100, 508.1761)):
+        assert not trimbench.repeats(first, again)
+        assert not trimbench.repeats(again, first)
+
+
+@pytest.mark.parametrize("again", [(509.122,), (509.122, 508.176, 508.0), (float("nan"), 508.176)])
+def test_garbled_repeat_fails(again):
+    assert not trimbench.repeats((509.122, 508.176), again)
+
+
+def drift_legs(full_scale, volts=3.0):
+    """Rows (temperature, mV, V) of the cold and hot legs for a full-scale curve."""
+    rows = []
+    for end, step in trimbench.DRIFT_LEGS:
+        count = int(round(abs(end - trim.COLD_C) / step))
+        for temp in np.linspace(trim.COLD_C, end, count + 1):
+            rows.append((temp, full_scale(temp), volts))
+    return np.array(rows)
+
+
+def test_drift_box_known_answer():
+    # a 500 mV part that falls 1.25 mV from -40 to 85 C is a 20 ppm/C box
+    data = drift_legs(lambda t: 500.0 - 0.01 * (t - trim.COLD_C))
+    assert trimbench.drift_box(data, 3.0) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_drift_box_bow_and_row_order():
+    # a bow that peaks at 27 C: the box runs from the peak to the cold end
+    bow = drift_legs(lambda t: 510.0 - 2e-4 * (t - trim.COLD_C) ** 2)
+    expected = 2e-4 * 67 ** 2 / 510.0 / 125 * 1e6
+    assert trimbench.drift_box(bow, 3.0) == pytest.approx(expected, rel=1e-9)
+    assert trimbench.drift_box(bow[::-1], 3.0) == pytest.approx(expected, rel=1e-9)
+    rising = drift_legs(lambda t: 510.0 + 0.02 * (t - trim.COLD_C))
+    falling = drift_legs(lambda t: 510.0 - 0.02 * (t - trim.COLD_C))
+    assert trimbench.drift_box(rising, 3.0) == pytest.approx(trimbench.drift_box(falling, 3.0), rel=1e-9)
+
+
+def test_drift_box_refuses_short_or_wrong_sweeps():
+    data = drift_legs(lambda t: 500.0)
+    with pytest.raises(trimbench.BenchError, match="span"):
+        trimbench.drift_box(data[data[:, 0] > -40.0], 3.0)
+    with pytest.raises(trimbench.BenchError, match="no point"):
+        trimbench.drift_box(data[~np.isclose(data[:, 0], trim.COLD_C)], 3.0)
+    with pytest.raises(trimbench.BenchError, match="3.6 V"):
+        trimbench.drift_box(data, 3.6)
+
+
+def test_reading_ends(tmp_path):
+    (tmp_path / "good.txt").write_text(" 27 0.509122 27 3.3\n 85 0.508176 85 3.3\n")
+    assert trimbench.reading_ends(tmp_path, "good") == pytest.approx((509.122, 508.176))
+    (tmp_path / "long.txt").write_text(" 27 0.509 27 3.3\n 56 0.508 56 3.3\n 85 0.508 85 3.3\n")
+    with pytest.raises(trimbench.BenchError):
+        trimbench.reading_ends(tmp_path, "long")
+    (tmp_path / "supply.txt").write_text(" 27 0.509 27 3.0\n 85 0.508 85 3.0\n")
+    with pytest.raises(trimbench.BenchError):
+        trimbench.reading_ends(tmp_path, "supply")
+    (tmp_path / "garbled.txt").write_text(" 27 0.509 27\n 85 0.508 85 3.3\n")
+    with pytest.raises(measure.MeasureError):
+        trimbench.reading_ends(tmp_path, "garbled")
+    with pytest.raises(measure.MeasureError):
+        trimbench.reading_ends(tmp_path, "missing")
+
+
+def test_dc_failure_refuses_errors_and_transient_operating_points():
+    clean = "Doing analysis at TEMP = 27.000000\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert trimbench.dc_failure(0, clean) is None
+    assert trimbench.dc_failure(1, clean) == "failed in ngspice"
+    assert trimbench.dc_failure(0, clean + "Error: no such vector v(outp)\n") == "failed in ngspice"
+    fallback = clean + "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    assert "transient" in trimbench.dc_failure(0, fallback)
