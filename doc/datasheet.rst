@@ -110,12 +110,13 @@ whose forward Gummel data start at 0.3 V.
 4 Results
 =========
 
-All figures in this section are from the CI run of commit 38851b0 on
-2026-12-23 (``signoff run signoff/okaref.toml``), from the schematic with
-junction areas and estimated wire loads; no block is drawn yet. A range is
-the lowest to highest value over the mismatch samples, with their count. The
-startup row gives the 1 us and the 100 us supply ramp. Open rows stand in
-the pending list with their reasons (Design failures, entries 14 to 18).
+All figures in this section are from the CI run of commit 97070d4 on
+2026-12-23 (``.ci/run`` on a clean clone, ``signoff run
+signoff/okaref.toml``), from the schematic with junction areas and estimated
+wire loads; no block is drawn yet. A range is the lowest to highest value
+over the mismatch samples, with their count. The startup row gives the 1 us
+and the 100 us supply ramp. Open rows stand in the pending list with their
+reasons (Design failures, entry 14).
 
 .. list-table::
    :header-rows: 1
@@ -142,19 +143,19 @@ the pending list with their reasons (Design failures, entries 14 to 18).
      - ≥ -2, ≤ 2 mV
      - -0.967 to 0.9062 (10)
      - -0.5299 to 1.168 (10)
-     - -0.9898 to 0.9404 (10)
+     - -0.9899 to 0.9403 (10)
      - met
    * - full_scale_untrimmed
      - stretch mV
-     - -4.587 to 5.871 (10)
+     - -4.587 to 5.87 (10)
      - -1.837 to 8.643 (10)
      - -6.318 to 4.114 (10)
      - stretch, printed
    * - drift
      - ≤ 80 ppm/C
-     - 7.914 to 29.38 (10)
-     - 6.802 to 22.64 (10)
-     - 7.806 to 25.57 (10)
+     - 7.761 to 24.43 (10)
+     - 6.809 to 22.79 (10)
+     - 7.638 to 25.41 (10)
      - met
    * - supply_sensitivity
      - ≤ 1 mV
@@ -170,21 +171,21 @@ the pending list with their reasons (Design failures, entries 14 to 18).
      - met
    * - dnl
      - ≤ 1 LSB
-     - 0.09308 to 0.4175 (26)
-     - 0.09721 to 0.4495 (30)
-     - 0.08842 to 0.3907 (30)
-     - open, not measured
+     - 0.09297 to 0.4173 (30)
+     - 0.09736 to 0.4493 (30)
+     - 0.08833 to 0.3906 (30)
+     - met
    * - inl
      - ≤ 3 LSB
-     - 0.06999 to 0.2444 (26)
-     - 0.07073 to 0.2602 (30)
-     - 0.06699 to 0.2401 (30)
-     - open, not measured
+     - 0.06988 to 0.2443 (30)
+     - 0.07085 to 0.2601 (30)
+     - 0.06689 to 0.2401 (30)
+     - met
    * - dnl_stretch
      - ≤ 0.5, stretch LSB
-     - 0.09308 to 0.4175 (26)
-     - 0.09721 to 0.4495 (30)
-     - 0.08842 to 0.3907 (30)
+     - 0.09297 to 0.4173 (30)
+     - 0.09736 to 0.4493 (30)
+     - 0.08833 to 0.3906 (30)
      - stretch, printed
    * - settling
      - ≤ 80 ns
@@ -254,10 +255,10 @@ the pending list with their reasons (Design failures, entries 14 to 18).
      - open, not measured
    * - trim_ends
      - ≤ 0.3 mV
-     - 0.9802 at (0, 0), 85 C; 0.2020 elsewhere
+     - 0.2019
      - 
      - 
-     - open
+     - met
 
 The function bench runs the whole macro with its register at 10 MS/s. Its
 worst settled error is 0.0068 LSB at every corner, full scale spans 511.84,
@@ -276,9 +277,9 @@ supply ramp.
 
 .. image:: startup.png
 
-DNL and INL of the slow mismatch sample with the largest DNL (sample 15),
-computed from its measured bit weights at the middle trim codes: the 511 to
-512 carry sets the DNL.
+DNL and INL of the slow mismatch sample with the largest DNL (sample 15 of
+the CI run of commit 97070d4), computed from its measured bit weights at the
+middle trim codes: the 511 to 512 carry sets the DNL.
 
 .. image:: linearity.png
 
@@ -341,10 +342,32 @@ over -40 to 85 C is smallest. It refuses a missing, repeated, non-finite or
 implausible reading and a probe that moves full scale the wrong way
 (``okaref/trim.py``). The trim_ends bench compares the fit with transistor
 full scale at the four end pairs of both trims. In the CI run of commit
-38851b0 at tt it lies within 0.16 mV at all four pairs at 27 C and within
-0.21 mV at three of them at 85 C, but 0.98 mV above transistors at
-trim_r0 = 0, trim_r12 = 0 at 85 C, the pair furthest from the three
-readings; that row is open (Design failures, entry 18).
+97070d4 at tt it lies within 0.202 mV of transistors at all eight end
+points, 27 and 85 C.
+
+The untrimmed 27 to 85 C slope and the chosen codes of every sample are
+given below, from the same CI run. The procedure stays within codes 7 to 9
+of trim_r0 and 15 to 20 of trim_r12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed slope, ppm/C
+     - trim_r0
+     - trim_r12
+   * - tt
+     - -36.3 to 22.3 (10)
+     - 7 to 9
+     - 15 to 19
+   * - slow
+     - -17.6 to 40.5 (10)
+     - 8 to 9
+     - 15 to 19
+   * - fast
+     - -47.9 to 11.0 (10)
+     - 7 to 9
+     - 16 to 20
 
 7 Benches
 =========
@@ -353,9 +376,9 @@ The benches below are run by ``signoff run signoff/okaref.toml``.
 
 The CPU minutes below are from the same CI run, as printed by
 ``python3 scripts/cputime.py build/signoff/okaref/spec``: each ngspice run is
-one thread and ran with at most 8 runs on the 8 cores. The whole CI run took
-40.5 minutes, and the CI run of commit 4f90f8b 45.3 minutes, over the
-30-minute aim (Design failures, entry 16).
+one thread and ran with at most 8 runs on the 8 cores. The whole ``.ci/run``
+took 24.7 minutes on 8 cores and 119 CPU minutes. On a 2-core machine that
+is about 119 / 2 plus the longest run (9.3 minutes), near 70 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -369,48 +392,50 @@ one thread and ran with at most 8 runs on the 8 cores. The whole CI run took
      - whole macro with register, reset, carries, 33-code ramp and full-scale
        steps at 10 MS/s; KLU solver
      - 3
-     - 24.1
-     - 8.0 / 8.1
+     - 27.1
+     - 9.0 / 9.3
    * - trim
-     - start-up, three readings at 27 and 85 C, procedure, repeat, VDD and
-       temperature sweeps of the chosen codes, 10 samples a corner
+     - start-up, one run for the six readings at 27 and 85 C, procedure, one
+       run for the VDD and temperature sweeps of the chosen codes and the
+       repeated first reading, 10 samples a corner
      - 30
-     - 105.7
-     - 2.5 / 11.8
+     - 27.3
+     - 0.9 / 1.1
    * - trim_ends
-     - readings and the four end pairs at 27 and 85 C, tt
+     - start-up, readings and the four end pairs at 27 and 85 C in one run, tt
      - 1
-     - 5.0
-     - 5.0
+     - 0.7
+     - 0.7
    * - linearity
-     - 22 codes held 250 ns each, 30 samples a corner
+     - start-up from a 10 ns supply ramp to 12 us, then 17 codes held 250 ns
+       each, 30 samples a corner
      - 90
-     - 78.4
-     - 0.8 / 1.5
+     - 23.0
+     - 0.25 / 0.34
    * - settling
      - code 0 to 1023 and back, 400 ns a step
      - 3
-     - 4.6
-     - 1.4 / 1.9
+     - 5.0
+     - 1.6 / 1.9
    * - current
      - supply current over full-scale steps at 10 MS/s
      - 1
-     - 3.0
-     - 3.0
+     - 3.1
+     - 3.1
    * - loop
      - AC loop gain by double injection
      - 3
-     - 2.0
-     - 0.3 / 1.4
+     - 2.1
+     - 0.35 / 1.4
    * - startup
      - 1 and 100 us supply ramps, and 5 samples at slow
      - 11
-     - 20.8
-     - 1.6 / 4.7
+     - 23.6
+     - 1.7 / 5.3
    * - fault swapped_msb_lines
      - function at tt on the patched copy
      - 1
-     - 6.6
-     - 6.6
+     - 7.4
+     - 7.4
 
-The benches take 243.5 CPU minutes and the fault 6.6 more.
+The benches take 111.9 CPU minutes and the fault 7.4 more.

@@ -196,7 +196,8 @@ that the bench prints (26.8 against 49.3 mV), so it was not taken. A
 function run at tt with itl4 = 40 took the same 45866 iterations and 2698
 rejected time points as with the default, so its rejections come from the
 truncation error and not from Newton. The trim and linearity benches carry
-the cut instead (entries 19 and 20).
+the cut instead (entries 19 and 20). The CI run of commit 97070d4 took
+24.7 minutes on 8 cores and 119 CPU minutes, with no run over 9.3 minutes.
 
 17 Linearity operating point lost at tt
 =======================================

@@ -29,26 +29,25 @@ figure is from the schematic with junction areas and estimated wire loads,
 since no block is drawn yet, and names the run that made it. Rows that are
 not met or not built stand in [signoff/pending](signoff/pending).
 
-All figures are from the CI run of commit 38851b0 on 2026-12-23
-(`signoff run signoff/okaref.toml`, verdict SIGNOFF FAIL because the dnl,
-inl and trim_ends rows had no pending entry yet; they are listed now), as
-printed by `python3 scripts/results.py build/signoff/okaref`. A range gives the lowest and highest value over the
-mismatch samples, with their count; the startup row gives the 1 us and the
-100 us ramp. The CI run of commit 4f90f8b gave the same figures and ended in
-SIGNOFF OPEN. Nothing here is from a drawn or extracted layout.
+All figures are from the CI run of commit 97070d4 on 2026-12-23
+(`.ci/run` on a clean clone, `signoff run signoff/okaref.toml`, verdict
+SIGNOFF OPEN), as printed by `python3 scripts/results.py build/signoff/okaref`.
+A range gives the lowest and highest value over the mismatch samples, with
+their count; the startup row gives the 1 us and the 100 us ramp. Nothing here
+is from a drawn or extracted layout.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typical | ≤ 1 LSB | 0.0068 |  |  | met |
 | function | ≤ 1 LSB | 0.0068 | 0.0068 | 0.0068 | met |
-| full_scale | ≥ -2, ≤ 2 mV | -0.967 to 0.9062 (10) | -0.5299 to 1.168 (10) | -0.9898 to 0.9404 (10) | met |
-| full_scale_untrimmed | stretch mV | -4.587 to 5.871 (10) | -1.837 to 8.643 (10) | -6.318 to 4.114 (10) | stretch, printed |
-| drift | ≤ 80 ppm/C | 7.914 to 29.38 (10) | 6.802 to 22.64 (10) | 7.806 to 25.57 (10) | met |
+| full_scale | ≥ -2, ≤ 2 mV | -0.967 to 0.9062 (10) | -0.5299 to 1.168 (10) | -0.9899 to 0.9403 (10) | met |
+| full_scale_untrimmed | stretch mV | -4.587 to 5.87 (10) | -1.837 to 8.643 (10) | -6.318 to 4.114 (10) | stretch, printed |
+| drift | ≤ 80 ppm/C | 7.761 to 24.43 (10) | 6.809 to 22.79 (10) | 7.638 to 25.41 (10) | met |
 | supply_sensitivity | ≤ 1 mV | 0.0354 to 0.1146 (10) | 0.0363 to 0.1093 (10) | 0.0379 to 0.0822 (10) | met |
 | supply_current | ≤ 1 mA | 0.5895 |  |  | met |
-| dnl | ≤ 1 LSB | 0.09308 to 0.4175 (26) | 0.09721 to 0.4495 (30) | 0.08842 to 0.3907 (30) | open, not measured |
-| inl | ≤ 3 LSB | 0.06999 to 0.2444 (26) | 0.07073 to 0.2602 (30) | 0.06699 to 0.2401 (30) | open, not measured |
-| dnl_stretch | ≤ 0.5, stretch LSB | 0.09308 to 0.4175 (26) | 0.09721 to 0.4495 (30) | 0.08842 to 0.3907 (30) | stretch, printed |
+| dnl | ≤ 1 LSB | 0.09297 to 0.4173 (30) | 0.09736 to 0.4493 (30) | 0.08833 to 0.3906 (30) | met |
+| inl | ≤ 3 LSB | 0.06988 to 0.2443 (30) | 0.07085 to 0.2601 (30) | 0.06689 to 0.2401 (30) | met |
+| dnl_stretch | ≤ 0.5, stretch LSB | 0.09297 to 0.4173 (30) | 0.09736 to 0.4493 (30) | 0.08833 to 0.3906 (30) | stretch, printed |
 | settling | ≤ 80 ns | 45.69 | 50.46 | 41.33 | met |
 | loop_phase_margin | ≥ 60 deg | 80.39 | 79.77 | 80.31 | met |
 | startup | ≤ 50 us | 6.331 / 3.363 | 5.787 / 3.262 | 6.409 / 3.24 | met |
@@ -60,7 +59,7 @@ SIGNOFF OPEN. Nothing here is from a drawn or extracted layout.
 | flow_setup_slack | ≥ 0 ns | not built | not built | not built | open |
 | flow_hold_slack | ≥ 0 ns | not built | not built | not built | open |
 | startup_mismatch | ≤ 50 us |  | 3.229 (1 of 5 samples; 4 stop) |  | open, not measured |
-| trim_ends | ≤ 0.3 mV | 0.9802 (0.2020 without the (0, 0) pair at 85 C) |  |  | open |
+| trim_ends | ≤ 0.3 mV | 0.2019 |  |  | met |
 
 ## Running it
 
