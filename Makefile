@@ -8,9 +8,9 @@ KIT      := $(PDK_ROOT)/ihp-sg13g2
 STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl stimulus test signoff sim clean
+.PHONY: all rtl stimulus test signoff sim linearity-ends clean
 
-all: rtl stimulus
+all: rtl stimulus layout
 
 # ----------------------------------------------------------------------------
 # Register, synthesised to kit cells
@@ -36,6 +36,25 @@ stimulus: okaref/stimulus.py
 	$(PYTHON) -m okaref.stimulus build/stimulus
 
 # ----------------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------------
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layoutplot
+
+build/gds/okaref_core.gds: layout/okaref_core.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/okaref_core.py $@
+
+layout: build/gds/okaref_core.gds
+
+doc/layout.png: build/gds/okaref_core.gds scripts/layoutplot.py
+	$(KLAYOUT_PYTHON) scripts/layoutplot.py $< $@
+
+layoutplot: doc/layout.png
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -51,6 +70,30 @@ test: all
 sim: all
 	signoff sim signoff/okaref.toml function --corner tt
 	$(PYTHON) scripts/plots.py transfer build/signoff/okaref.sim.function/spec/function/tt/function.txt doc/transfer.png
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+
+# DNL and INL at both ends of both trims and at the middle codes, 10 samples
+linearity-ends: all
+	signoff sim records/okaref.toml linearity_ends --corner tt --samples 10 --out build/records/linearity_ends -j $(or $(JOBS),2)
+
+# ----------------------------------------------------------------------------
+# Crossings of the specification's ranges, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS := slow_cold_high,slow_cold_low,fast_hot_low,fast_cold,passives_high,passives_low
+
+.PHONY: crossings
+
+crossings: all
+	signoff sim crossings/okaref.toml function settling current startup loop \
+	    --corner $(CROSSINGS) --out build/crossings -j $(or $(JOBS),2); \
+	status=$$?; mkdir -p build/crossings; \
+	$(PYTHON) crossings/table.py crossings/okaref.toml build/crossings > build/crossings/table.txt; \
+	table=$$?; cat build/crossings/table.txt; \
+	[ $$status -eq 0 ] && [ $$table -eq 0 ]
 
 clean:
 	rm -rf build

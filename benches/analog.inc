@@ -26,16 +26,14 @@ XLS122 vdd vddd 0 tr12_2 t12_2 okaref_levelshift
 XLS123 vdd vddd 0 tr12_3 t12_3 okaref_levelshift
 XLS124 vdd vddd 0 tr12_4 t12_4 okaref_levelshift
 
-* reference and array, with the macro's estimated wire loads
+* reference and array, with the macro's estimated wire loads to the output pins
 XREF   vdd 0 vbp vbc t0_0 t0_1 t0_2 t0_3 t12_0 t12_1 t12_2 t12_3 t12_4  okaref_reference
-XCORE  vdd 0 0 vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn  okaref_core
-CWBP   vbp   vdd   0.5p
-CWBC   vbc   vdd   0.3p
+XCORE  vdd 0 0 0 vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn  okaref_core
 CWOP   outp  0     0.2p
 CWON   outn  0     0.2p
 
-* A 1 TOhm shunt on every node, as in macro.inc. Without it the slow ramps
-* run past 10 minutes (Design failures, entry 14).
+* A 1 TOhm shunt on every node. Without it the slow ramps run past
+* 10 minutes (Design failures, entry 14).
 .option rshunt=1e12
 
 * output loads

@@ -1,20 +1,50 @@
 * current: whole Okaref circuit, supply current at 10 MS/s full-scale toggling
 
 * ----------------------------------------------------------------------------
-* Circuit and stimulus
+* Circuit
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/macro.inc
+
+* ----------------------------------------------------------------------------
+* Stimulus: supply ramp and start-up, then the clocked codes
+* ----------------------------------------------------------------------------
 .include $ROOT/build/stimulus/current.cir
 
 * ----------------------------------------------------------------------------
-* Run: average over the last eight cycles
+* Run: start-up as in the function bench, then the toggling
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
+option klu reltol=1e-3 gmin=1e-10 trtol=50
 save i(vdd) i(vddd)
+
+stop when time > $&knee_start
 run
-meas tran idd_avg avg i(vdd) from=0.5u to=1.3u
-meas tran iddd_avg avg i(vddd) from=0.5u to=1.3u
+if time[length(time) - 1] < knee_start
+  quit 1
+end
+option reltol=1e-4 trtol=7
+delete all
+
+stop when time > $&knee_end
+resume
+if time[length(time) - 1] < knee_end
+  quit 1
+end
+option gmin=1e-12
+delete all
+
+resume
+if time[length(time) - 1] < run_end - 1p
+  quit 1
+end
+
+* ----------------------------------------------------------------------------
+* Measures: average over the last eight cycles
+* ----------------------------------------------------------------------------
+let from = run_end - 800n
+meas tran idd_avg avg i(vdd) from=$&from to=$&run_end
+meas tran iddd_avg avg i(vddd) from=$&from to=$&run_end
 let idd_ma = -idd_avg * 1000
 let iddd_ma = -iddd_avg * 1000
 print idd_ma iddd_ma

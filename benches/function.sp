@@ -1,21 +1,51 @@
 * function: whole Okaref circuit, carries, ramp and full-scale steps at 10 MS/s
 
 * ----------------------------------------------------------------------------
-* Circuit and stimulus
+* Circuit
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/macro.inc
+
+* ----------------------------------------------------------------------------
+* Stimulus: supply ramp and start-up, then the clocked codes
+* ----------------------------------------------------------------------------
 .include $ROOT/build/stimulus/function.cir
 
 * ----------------------------------------------------------------------------
-* Run
+* Run: start-up, then the codes at the bench's own tolerances
 * ----------------------------------------------------------------------------
+* The ramp runs with the linearity bench's start options (reltol 1e-3,
+* trtol 50, gmin 1e-10, Design failures, entry 19) and the knee with reltol
+* 1e-4 and the default trtol. From knee_end on, the run has the bench's own
+* options. The linearity bench's reltol 1e-3 with trtol 200 is not taken
+* while the reference settles: it left full scale 78 uV off, and the step
+* limit that the codes need caps the step there anyway. A part that stops
+* early quits, because a resume after an aborted run starts again from
+* time 0.
 .control
 set num_threads=1
-* KLU gave the figures of the Sparse solver at tt, slow and fast, and took
-* 350 s against 434 s at tt (Design failures, entry 16)
-option klu
-save v(outp) v(outn) v(xdut.xcore.xhi4_0.drain)
+option klu reltol=1e-3 gmin=1e-10 trtol=50
+save v(outp) v(outn) v(xdut.xcore.xhi0_0_drain)
+
+stop when time > $&knee_start
 run
-wrdata function.txt v(outp) v(outn) v(xdut.xcore.xhi4_0.drain)
+if time[length(time) - 1] < knee_start
+  quit 1
+end
+option reltol=1e-4 trtol=7
+delete all
+
+stop when time > $&knee_end
+resume
+if time[length(time) - 1] < knee_end
+  quit 1
+end
+option gmin=1e-12
+delete all
+
+resume
+if time[length(time) - 1] < run_end - 1p
+  quit 1
+end
+wrdata function.txt v(outp) v(outn) v(xdut.xcore.xhi0_0_drain)
 .endc
 .end

@@ -37,11 +37,11 @@ BRAMP  ramp   0  V = {ramp_us}
 .tran 100n {ramp_us*1u + 60u} 0 200n
 .control
 set num_threads=1
-* The ramp crosses Q1's diode knee while the injector gate snaps over, and
-* the second-order gear steps with the Sparse solver stopped there with a time
-* step too small (Design failures, entries 9 and 14). Backward Euler
-* (maxord=1), the KLU solver, 50 iterations a step and a 1e-10 S gmin carry
-* both ramps through at every corner.
+* The ramp crosses Q1's diode knee while the tap switches and the level
+* shifters change state, and the second-order gear steps with the Sparse
+* solver stopped there with a time step too small (Design failures, entries 9
+* and 14). Backward Euler (maxord=1), the KLU solver, 50 iterations a step and
+* a 1e-10 S gmin carry both ramps through at every corner.
 option klu maxord=1 itl4=50 gmin=1e-10
 save v(outp) v(ramp)
 run

@@ -31,21 +31,9 @@ XLS12_4 vdd  vddd  vss  trim_r12_4 t12_4     okaref_levelshift
 
 * reference and array
 XREF    vdd  vss  vbp  vbc  t0_0 t0_1 t0_2 t0_3 t12_0 t12_1 t12_2 t12_3 t12_4  okaref_reference
-XCORE   vdd  vss  vss  vbp  vbc  lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4  outp  outn  okaref_core   $ agnd runs on its own line to the VSS pin
+XCORE   vdd  vss  vss  vss  vbp  vbc  lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4  outp  outn  okaref_core   $ each return runs on its own line to the VSS pin
 
-* estimated wire loads
-CWBP    vbp   vdd   0.5p   $ gate line across both arrays
-CWBC    vbc   vdd   0.3p
-CWLO0   lo0   vss   30f
-CWLO1   lo1   vss   40f
-CWLO2   lo2   vss   60f
-CWLO3   lo3   vss   100f
-CWLO4   lo4   vss   180f
-CWHI0   hi0   vss   30f
-CWHI1   hi1   vss   40f
-CWHI2   hi2   vss   60f
-CWHI3   hi3   vss   100f
-CWHI4   hi4   vss   180f
+* estimated wire loads, outside the drawn core
 CWOP    outp  vss   0.2p   $ to the output pin
 CWON    outn  vss   0.2p
 

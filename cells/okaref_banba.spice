@@ -335,20 +335,20 @@ XR1B4_4   r1b4_4 r1b4_5 vss    rppd          w=4u    l=4.55u  b=0
 XR1B4_5   r1b4_5 r1b4_6 vss    rppd          w=4u    l=4.55u  b=0
 XR1B4_6   r1b4_6 r1b4_7 vss    rppd          w=4u    l=4.55u  b=0
 XR1B4_7   r1b4_7 r1t3   vss    rppd          w=4u    l=4.55u  b=0
-XWR14     r1t4   t12_4  r1t3   vss  sg13_hv_nmos  w=40u   l=0.45u  as=12.00p ad=12.00p ps=80.6u pd=80.6u   $ bypass; under 0.1 % of R1 when on
+XWR14     r1t4   t12_4  r1t3   vss  sg13_hv_nmos  w=300u  l=0.45u  as=90.0p  ad=90.0p  ps=600.6u pd=600.6u   $ five in series stay under 0.1 % of R1 at code 31, 85 C and ss
 XR1B3_0   r1t3   r1b3_1 vss    rppd          w=4u    l=4.55u  b=0
 XR1B3_1   r1b3_1 r1b3_2 vss    rppd          w=4u    l=4.55u  b=0
 XR1B3_2   r1b3_2 r1b3_3 vss    rppd          w=4u    l=4.55u  b=0
 XR1B3_3   r1b3_3 r1t2   vss    rppd          w=4u    l=4.55u  b=0
-XWR13     r1t3   t12_3  r1t2   vss  sg13_hv_nmos  w=40u   l=0.45u  as=12.00p ad=12.00p ps=80.6u pd=80.6u
+XWR13     r1t3   t12_3  r1t2   vss  sg13_hv_nmos  w=300u  l=0.45u  as=90.0p  ad=90.0p  ps=600.6u pd=600.6u
 XR1B2_0   r1t2   r1b2_1 vss    rppd          w=4u    l=4.55u  b=0
 XR1B2_1   r1b2_1 r1t1   vss    rppd          w=4u    l=4.55u  b=0
-XWR12     r1t2   t12_2  r1t1   vss  sg13_hv_nmos  w=40u   l=0.45u  as=12.00p ad=12.00p ps=80.6u pd=80.6u
+XWR12     r1t2   t12_2  r1t1   vss  sg13_hv_nmos  w=300u  l=0.45u  as=90.0p  ad=90.0p  ps=600.6u pd=600.6u
 XR1B1_0   r1t1   r1t0   vss    rppd          w=4u    l=4.55u  b=0
-XWR11     r1t1   t12_1  r1t0   vss  sg13_hv_nmos  w=40u   l=0.45u  as=12.00p ad=12.00p ps=80.6u pd=80.6u
+XWR11     r1t1   t12_1  r1t0   vss  sg13_hv_nmos  w=300u  l=0.45u  as=90.0p  ad=90.0p  ps=600.6u pd=600.6u
 XR1B0_0   r1t0   vss    vss    rppd          w=4u    l=4.55u  b=0
 XR1B0_1   r1t0   vss    vss    rppd          w=4u    l=4.55u  b=0
-XWR10     r1t0   t12_0  vss    vss  sg13_hv_nmos  w=40u   l=0.45u  as=12.00p ad=12.00p ps=80.6u pd=80.6u
+XWR10     r1t0   t12_0  vss    vss  sg13_hv_nmos  w=300u  l=0.45u  as=90.0p  ad=90.0p  ps=600.6u pd=600.6u
 
 * R2, 97 segments, then the trim at the ground end
 XR2S0     x      r2s1   vss    rppd          w=4u    l=4.55u  b=0
@@ -456,19 +456,19 @@ XR2B4_4   r2b4_4 r2b4_5 vss    rppd          w=4u    l=4.55u  b=0
 XR2B4_5   r2b4_5 r2b4_6 vss    rppd          w=4u    l=4.55u  b=0
 XR2B4_6   r2b4_6 r2b4_7 vss    rppd          w=4u    l=4.55u  b=0
 XR2B4_7   r2b4_7 r2t3   vss    rppd          w=4u    l=4.55u  b=0
-XWR24     r2t4   t12_4  r2t3   vss  sg13_hv_nmos  w=40u   l=0.45u  as=12.00p ad=12.00p ps=80.6u pd=80.6u   $ bypass; under 0.1 % of R1 when on
+XWR24     r2t4   t12_4  r2t3   vss  sg13_hv_nmos  w=300u  l=0.45u  as=90.0p  ad=90.0p  ps=600.6u pd=600.6u   $ five in series stay under 0.1 % of R1 at code 31, 85 C and ss
 XR2B3_0   r2t3   r2b3_1 vss    rppd          w=4u    l=4.55u  b=0
 XR2B3_1   r2b3_1 r2b3_2 vss    rppd          w=4u    l=4.55u  b=0
 XR2B3_2   r2b3_2 r2b3_3 vss    rppd          w=4u    l=4.55u  b=0
 XR2B3_3   r2b3_3 r2t2   vss    rppd          w=4u    l=4.55u  b=0
-XWR23     r2t3   t12_3  r2t2   vss  sg13_hv_nmos  w=40u   l=0.45u  as=12.00p ad=12.00p ps=80.6u pd=80.6u
+XWR23     r2t3   t12_3  r2t2   vss  sg13_hv_nmos  w=300u  l=0.45u  as=90.0p  ad=90.0p  ps=600.6u pd=600.6u
 XR2B2_0   r2t2   r2b2_1 vss    rppd          w=4u    l=4.55u  b=0
 XR2B2_1   r2b2_1 r2t1   vss    rppd          w=4u    l=4.55u  b=0
-XWR22     r2t2   t12_2  r2t1   vss  sg13_hv_nmos  w=40u   l=0.45u  as=12.00p ad=12.00p ps=80.6u pd=80.6u
+XWR22     r2t2   t12_2  r2t1   vss  sg13_hv_nmos  w=300u  l=0.45u  as=90.0p  ad=90.0p  ps=600.6u pd=600.6u
 XR2B1_0   r2t1   r2t0   vss    rppd          w=4u    l=4.55u  b=0
-XWR21     r2t1   t12_1  r2t0   vss  sg13_hv_nmos  w=40u   l=0.45u  as=12.00p ad=12.00p ps=80.6u pd=80.6u
+XWR21     r2t1   t12_1  r2t0   vss  sg13_hv_nmos  w=300u  l=0.45u  as=90.0p  ad=90.0p  ps=600.6u pd=600.6u
 XR2B0_0   r2t0   vss    vss    rppd          w=4u    l=4.55u  b=0
 XR2B0_1   r2t0   vss    vss    rppd          w=4u    l=4.55u  b=0
-XWR20     r2t0   t12_0  vss    vss  sg13_hv_nmos  w=40u   l=0.45u  as=12.00p ad=12.00p ps=80.6u pd=80.6u
+XWR20     r2t0   t12_0  vss    vss  sg13_hv_nmos  w=300u  l=0.45u  as=90.0p  ad=90.0p  ps=600.6u pd=600.6u
 
 .ends okaref_banba

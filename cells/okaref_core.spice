@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * okaref_core.spice: two unit arrays with their resistor networks
 * ----------------------------------------------------------------------------
-.subckt okaref_core vdd vss agnd vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn
+.subckt okaref_core vdd vss agndp agndn vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn
 
 * ----------------------------------------------------------------------------
 * upper array, steers into the top nodes
@@ -148,14 +148,14 @@ XMD2_15  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6
 XMD3_15  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
 
 * ----------------------------------------------------------------------------
-* network p, RL to agnd and RM of 31 RL groups above it
+* network p, RL to its own return and RM of 31 RL groups above it
 * ----------------------------------------------------------------------------
 
 * RL
-XRP00_0  botp    agnd    vss  rppd  w=4u  l=4.55u  b=0
-XRP00_1  botp    agnd    vss  rppd  w=4u  l=4.55u  b=0
-XRP00_2  botp    agnd    vss  rppd  w=4u  l=4.55u  b=0
-XRP00_3  botp    agnd    vss  rppd  w=4u  l=4.55u  b=0
+XRP00_0  botp    agndp   vss  rppd  w=4u  l=4.55u  b=0
+XRP00_1  botp    agndp   vss  rppd  w=4u  l=4.55u  b=0
+XRP00_2  botp    agndp   vss  rppd  w=4u  l=4.55u  b=0
+XRP00_3  botp    agndp   vss  rppd  w=4u  l=4.55u  b=0
 
 * RM
 XRP01_0  strp1   botp    vss  rppd  w=4u  l=4.55u  b=0
@@ -284,14 +284,14 @@ XRP31_2  outp    strp30  vss  rppd  w=4u  l=4.55u  b=0
 XRP31_3  outp    strp30  vss  rppd  w=4u  l=4.55u  b=0
 
 * ----------------------------------------------------------------------------
-* network n, RL to agnd and RM of 31 RL groups above it
+* network n, RL to its own return and RM of 31 RL groups above it
 * ----------------------------------------------------------------------------
 
 * RL
-XRN00_0  botn    agnd    vss  rppd  w=4u  l=4.55u  b=0
-XRN00_1  botn    agnd    vss  rppd  w=4u  l=4.55u  b=0
-XRN00_2  botn    agnd    vss  rppd  w=4u  l=4.55u  b=0
-XRN00_3  botn    agnd    vss  rppd  w=4u  l=4.55u  b=0
+XRN00_0  botn    agndn   vss  rppd  w=4u  l=4.55u  b=0
+XRN00_1  botn    agndn   vss  rppd  w=4u  l=4.55u  b=0
+XRN00_2  botn    agndn   vss  rppd  w=4u  l=4.55u  b=0
+XRN00_3  botn    agndn   vss  rppd  w=4u  l=4.55u  b=0
 
 * RM
 XRN01_0  strn1   botn    vss  rppd  w=4u  l=4.55u  b=0

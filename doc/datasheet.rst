@@ -299,7 +299,8 @@ Each block is one SPICE subcircuit in ``cells/``.
        two skewed drivers that give make-before-break on both edges
    * - okaref_core
      - 2 x 31 units in groups of 1, 2, 4, 8 and 16, 16 dummy stacks, and two
-       networks of 128 rppd segments (w = 4 um, l = 4.55 um) each
+       networks of 128 rppd segments (w = 4 um, l = 4.55 um) each, with
+       their own returns agndp and agndn; drawn (section 6)
    * - okaref_banba
      - Q1 of 8 and Q2 of 64 npn13G2 instances with selft = 0, R0 of 13 1/3
        segments plus a 16-tap trim string read by the amplifier input through
@@ -316,10 +317,68 @@ Each block is one SPICE subcircuit in ``cells/``.
    * - okaref_reg
      - rtl/okaref_reg.sv, ten sg13g2_dfrbpq_1 after Yosys
    * - okaref_reference, okaref
-     - parents, with estimated wire loads on vbp, vbc, the bit lines and
-       the outputs
+     - parents, with estimated wire loads on the output lines outside the
+       drawn core
 
-6 Trim
+6 Layout
+========
+
+okaref_core is drawn by ``layout/okaref_core.py`` (``make layout``) from the
+kit's PCells. The 62 units sit in one 8 by 8 array with a ring of dummy
+units (source pair and cascode, every terminal on vdd). Every group of two
+or more units is point-symmetric about the array's centre, both groups of 16
+have the array's mean square distance along each axis, and the lower half's
+group of 8 is the transpose of the upper half's. The one-unit groups sit half
+a pitch either side of the centre. Each network is 34 rows of 10 rppd
+segments with a dummy segment at both ends of every row, the p and n
+networks swap sides between their upper and lower halves, and both RL groups
+lie in the middle row.
+
+.. image:: layout.png
+   :width: 60%
+
+The bias lines are shielded from every switching net. The bit lines and the
+output and network tracks run over the select logic, vbp and vbc run above
+them between supply tracks, and their straps run on Metal5 over a Metal4 vdd
+plane. In the extracted core vbp couples to switching nets by 1.0 fF and vbc
+by 14.1 fF, against 360 and 60 fF in the first drawing, whose code changes
+kicked both lines and moved the held codes by 0.48 LSB (Design failures,
+entry 22).
+
+The layout script computes the resistances below from the drawn squares and
+vias, with the kit's typical sheet and via resistances (Metal1 0.110, Metal2
+to Metal5 0.088 Ohm per square, 9 Ohm a via), and prints them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Ohm
+   * - one RM group-to-group link
+     - 0.0076
+   * - RL link to agndp, to agndn
+     - 0.0076, 0.0076
+   * - return not matched by a link, p and n
+     - 0, 0
+   * - link between the two halves of network p, of network n
+     - 2.78, 3.32
+   * - array vdd track, vdd strap
+     - 2.35, 5.52
+   * - array vbp track, vbp strap
+     - 25.9, 26.7
+
+Each RL link is drawn exactly like one RM link, so the ratio of each network
+stays 32 whatever the metal. The link between the two halves adds to RM
+alone and raises every 32-code carry by r/RL, +0.036 LSB on outp and
++0.042 LSB on outn, which a capacitance-only extraction does not show. The
+returns agndp and agndn are labelled on the contact bars of the return row
+and are joined at the VSS pin in okaref.spice. Any resistance between a
+return port and the join adds to that network's RL, and 2.8 Ohm costs 1 LSB
+at every carry, so each return must reach the join with at most 0.1 Ohm of
+its own metal (0.04 LSB). A shared resistance after the join moves both
+outputs alike, since the two returns carry a constant 397 uA together.
+
+7 Trim
 ======
 
 The amplifier holds the selected R0 tap at VBE1, so Q2's current also flows
@@ -332,8 +391,9 @@ times Q2's current, and full scale at each tester temperature is fitted as
 where P is the first term in the bracket and Pm its value at the middle
 codes. A carries VT ln 8, B carries VBE1, the logarithm beside B is the
 shift of VBE1 with Q1's current, and C takes up the amplifier offset. R0(i)
-is 13 1/3 + i/3 segments and R(j) is 97 + (31 - j)/2 segments plus 0.111
-segment (0.133 at 85 C) for each closed bypass switch. Three readings at
+is 13 1/3 + i/3 segments and R(j) is 97 + (31 - j)/2 segments plus 0.0148
+segment (0.0176 at 85 C) for each closed 300u/0.45u bypass switch, so the
+five switches stay under 0.1 % of R1 at every code. Three readings at
 each temperature give A, B and C: the middle codes (8, 16), trim_r0 = 0 and
 trim_r12 = 31. The procedure keeps every code pair whose predicted full
 scale at 27 C lies within 1.2 mV of 511.5 mV, and takes the one whose 27 to
@@ -369,7 +429,7 @@ of trim_r0 and 15 to 20 of trim_r12.
      - 7 to 9
      - 16 to 20
 
-7 Benches
+8 Benches
 =========
 
 The benches below are run by ``signoff run signoff/okaref.toml``.

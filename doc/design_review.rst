@@ -168,24 +168,92 @@ was repeated. The following table lists each failing case in the same form.
      - Four of five start-up samples at slow stop in the simulator 65.7 us
        into the 100 us ramp.
      - serious
-     - Not fixed yet.
+     - Not fixed. Three circuit attempts carried at best three of five
+       samples, and the clamp that did so conducts at ff, 85 C and 3.0 V,
+       so none was kept. The traces point at the level shifters' power-up
+       state and the floating R0 tap (Design failures, entry 24).
      - startup_mismatch row, listed in the pending list
    * - L4
      - The whole circuit finds no operating point at fast, 85 C and 3.0 V.
      - serious
-     - Not fixed yet. The clocked benches still start from an operating
-       point.
-     - crossing runs, listed in the pending list
+     - The function, settling and current benches start with uic from a
+       10 ns supply ramp and solve no operating point (Design failures,
+       entry 23).
+     - function, settling and current rows; the crossing runs of the
+       crossings record
    * - L5
      - Five R1/R2 bypass switches in series are 0.57 % of R1, against the
        0.1 % rule.
      - minor
-     - Not fixed yet. The trim fit carries their on resistance at 27 and
-       85 C.
-     - trim_ends row
+     - The switches are 300u/0.45u, so five in series stay under 0.1 % of
+       R1 at ss, 85 C and 3.0 V (Design failures, entry 21).
+     - trim_ends row; supply_sensitivity row
    * - L6
      - The review table gave 13.7 segments for R0 at the middle codes, where
        the netlist has 16.0.
      - minor
      - Corrected in R1 above.
      - this table
+   * - L7
+     - DNL and INL were shown only at the middle trim codes.
+     - minor
+     - A record run outside CI at both ends of both trims (make
+       linearity-ends), given in the datasheet.
+     - the record run
+
+4 Review of the layout plan
+===========================
+
+The plan for drawing okaref_core was read before it was handed out. The
+following table lists each failing case in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The function bench probed one of 16 identical unit drains, which the
+       extracted core does not name, so both function rows and the
+       function fault would lose their probe.
+     - serious
+     - The bench probes the drain of the one-unit group, labelled in the
+       layout's top cell, as xcore.xhi0_0_drain (the name checked with
+       signoff extract).
+     - function rows; the swapped_msb_lines fault
+   * - P2
+     - A resistance in the shared return moves both outputs alike, while
+       each network's own return r sets every carry, and capacitance-only
+       extraction does not show it.
+     - serious
+     - The returns are two ports, agndp and agndn, joined in okaref.spice.
+       Each RL link is drawn exactly like one RM link, so the layout script
+       computes an unmatched remainder of 0 Ohm for both networks. The
+       long link between the two halves of each network (2.8 and 3.3 Ohm)
+       adds to RM alone, about +0.04 LSB at every carry, which the datasheet
+       states.
+     - figures printed by make layout; the datasheet
+   * - P3
+     - The planted model fault would touch no block run.
+     - serious
+     - Not built yet (the model is part of the next issue).
+     - the pending list
+   * - P4
+     - The CPU split could not hold with the supply-ramp starts and the
+       extracted core.
+     - serious
+     - The CPU time of every bench, the layout checks and the faults is
+       measured on the CI run and given in the datasheet.
+     - scripts/cputime.py on the CI run
+   * - P5
+     - A layout fault in okaref.toml cannot be caught, since that
+       configuration has no LVS.
+     - minor
+     - The fault unit_select_neighbour (one hi3 unit's select taken from
+       the hi4 line) is declared in okaref_core.toml with fails = "lvs".
+     - the fault run of okaref_core.toml
+

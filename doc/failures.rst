@@ -280,3 +280,124 @@ of 13.4 C steps lost Newton at code 7 and fell into gmin stepping, so it
 was not taken. The 30 runs took 25.8 CPU minutes against 118 for the old
 bench on the same samples, and 29 of them give the same codes and figures
 within 0.001 mV and 0.18 ppm/C.
+
+21 Trim bypass switches over the 0.1 % rule
+===========================================
+
+Each R1 and R2 bypass switch was 40u/0.45u, about 0.111 segment (35 Ohm)
+at 27 C and 0.133 at 85 C, so the five in series at trim_r12 = 31 were
+0.57 % of R1, with a temperature coefficient near +3400 ppm/C, against the
+plan's 0.1 % rule for a switch that carries current. The trim fit carried
+them as one constant measured at tt and 3.3 V. The switches are now
+300u/0.45u. A one-switch, one-segment operating point gives 0.0148 segment
+at 27 C and 0.0176 at 85 C at tt and 3.3 V, and 0.0182 at 85 C at ss with
+the wcs resistor and 3.0 V on the gate, so five in series stay under 0.1 %
+of R1 at code 31 (97 segments). The trim_ends bench at tt then read
+0.016 mV worst against 0.202 mV before, and the loop's phase margin at tt
+moved from 80.39 to 80.43 deg.
+
+The larger junctions of the open switches move the diode knee of Q1 in the
+supply-ramp start. In the record run of the linearity bench at both ends of
+both trims, 3 of 90 runs at trim_r12 = 0 stopped at Q1 with a time step too
+small 56.6 ns into the run, inside the first, loose-tolerance phase that
+ended at 100 ns. The failing sample runs through with the 40u switches, and
+with the 300u switches once the careful phase starts at 20 or 40 ns. The
+careful phase of the linearity runs now starts at 20 ns.
+
+22 Bias lines of the drawn core kicked by every code change
+===========================================================
+
+With the first drawing of okaref_core in the whole circuit, the linearity
+post refused every run at tt, because a code still moved by 0.48 LSB over
+the last 50 ns of its hold, and the function bench read 1.57 LSB at tt. The
+extracted netlist coupled vbp to switching nets by about 360 fF (botn
+159 fF beside it on Metal3, the bit lines where they crossed the bias
+straps, the outputs and the gate-driver nets of the units) and vbc by about
+60 fF. Each code change moved vbp by up to 2.3 mV and vbc by 10 to 14 mV,
+and both recovered over microseconds through the reference loop and the
+diode-stack bias of vbc. Deleting only the vbp couplings from the
+extracted netlist, or only the vbc couplings, left most of the drift, and
+a 20 pF capacitor on vbp did not remove it. The switching tracks now lie
+over the select logic and the bias tracks above them between supply tracks,
+the bias straps run on Metal5 over a Metal4 vdd plane, and Metal2 and poly
+vdd strips separate the pair gates from the gate drivers and the drain
+stub. vbp now couples to switching nets by 1.0 fF and vbc by 14.1 fF (the
+cascode's own drain contacts beside its gate), and vbp to vbc by 19.9 fF
+instead of 181 fF.
+
+The held codes then still moved by 0.07 to 0.12 LSB, also with every bias
+coupling deleted. That part was the bench: with reltol = 1e-3 after the
+knee, Newton leaves the extracted output about 0.06 mV loose. The last
+70 ns of each hold now run at reltol = 1e-4 and trtol = 7, and the hold
+drift of the extracted runs is 0.0003 to 0.002 LSB. A tt run costs 37 s
+against 60 s with the tight options over the whole of every hold.
+
+23 Whole-circuit benches without an operating point at fast and 3.0 V
+=====================================================================
+
+The function, settling and current benches solved an operating point first,
+and at fast with VDD = 3.0 V none was found. They now start with uic from a
+10 ns ramp of VDD, VDDD, the trim pins and the code lines, with the
+register in reset and the clock still until 12 us, and with no node shunt.
+The first 0.1 us run with the linearity bench's start options, the knee to
+0.4 us with reltol = 1e-4, and the rest with the bench's own options. The
+posts refuse a run whose full scale still moves by more than 0.01 LSB over
+the last microsecond before the clock starts. The start made the function
+bench 9 % slower with its 5 ns step limit, so the limit is now 10 ns (the
+error moved from 0.0067 to 0.0073 LSB, and 200 ns gave 0.0107 LSB), and
+the two idle reset cycles were dropped. At tt it then took 450 s against
+446 s for the old operating-point start. With the extracted core and the
+300 um trim switches, the function and settling runs at ff, 85 C and 3.0 V
+stopped at Q1 69.6 ns into the ramp, inside the loose first phase, so the
+careful phase of these benches also starts at 20 ns, as in the linearity
+bench (entry 21).
+
+24 Start-up over mismatch at slow, three attempts
+=================================================
+
+Four of five mismatch samples at slow stopped at Q1 65.9 to 69.7 us into
+the 100 us ramp (entry 14). Three circuit changes were tried, each on the
+same five samples.
+
+1. An NMOS follower on the amplifier output held vbp near 0.25 V while the
+   loop could not close. Two of five settled (3.33 and 3.15 us), and the
+   others stopped at 69.7 to 70.9 us.
+2. The clamp of attempt 1 and a slow injector gate (0.5/40 um inverter and a
+   0.5 pF gate load). Three of five settled (3.23, 3.33 and 3.15 us).
+   Sample 4 stopped at 26.5 us (VDD 0.80 V) and sample 5 at 69.7 us.
+3. Attempt 2 and a 2.4 pF capacitor on va. One of five settled.
+
+Traces of the failing samples put the cause elsewhere. The va dip near
+VDD = 0.85 V comes 1.3 us after the injector gate falls, when vb, which
+floats until the R0 tap switches conduct, drops from 0.24 V to 0 V. At ss
+and -40 C all 19 level shifters power up in the wrong state and flip at
+VDD 1.94 to 2.12 V while the reference starts, and three of five traced
+stops fall at the start of such a flip, whose trim lines switch the 300 um
+bypass switches of R1 and R2. The stops themselves look numerical: no node
+moved faster than 0.3 V/us at the 26.5 us stop, and a change of the run's
+stop time alone carried two failing samples through. The clamp of attempts
+1 and 2 conducted at ff, 85 C and 3.0 V, where vbp sits at 0.66 V, which
+dropped the loop gain to 34.5 dB and left full scale 0.58 mV low and
+settling with a 2.2 us time constant, so neither attempt was kept. The
+startup_mismatch row stays listed with the committed circuit (1 of 5
+samples). A defined power-up state of the level shifters and a bias for vb
+before the tap switches conduct are the next changes.
+
+25 First drawing of okaref_core
+===============================
+
+The first drawing failed the kit's DRC deck in five places: the pSD of
+neighbouring pmosHV PCells left gaps of 0.06 to 0.3 um (pSD.b), fixed by one
+pSD over the source stack and the small PMOS row; two via pads over a 0.3 um
+gate stub left a 0.19 um notch (M2.b); 0.29 by 0.31 um via pads were under
+the minimum area (M1.d); a 5 by 6 Via3 array at 0.42 um pitch broke the
+spacing of large arrays (V3.b1); and a landing bar sat 0.18 um from wide
+metal (M1.e). In the extracted netlist 84 shorted dummy segments sat on
+floating nets, so the dummies of the outer columns and row 0 are tied to
+vss and those of the return row to their return. The first long links
+between the two halves of each network, on one 3 um metal, measured 9.9 and
+11.4 Ohm (+0.13 LSB at every carry); two stacked 4 um metals with 21- and
+14-cut via arrays bring them to 2.8 and 3.3 Ohm. The group-current bench
+first used eleven operating points, and at slow the first was still in
+gmin stepping after 6 minutes, so it now starts from a supply ramp with
+uic (80 s at slow).

@@ -1,9 +1,13 @@
 # ----------------------------------------------------------------------------
 # settling.py: post of the settling bench
 # ----------------------------------------------------------------------------
-"""Worst time from the loading clock edge to within 0.25 mV for good."""
+"""Worst time from the loading clock edge to within 0.25 mV for good.
 
-from okaref import measure, stimulus
+A run whose full scale still moved at the end of the start-up is refused,
+as in the function post.
+"""
+
+from okaref import function, measure, stimulus
 
 TOLERANCE_V = 0.25e-3
 
@@ -21,6 +25,7 @@ def evaluate(path):
             settle = measure.settle_time(time, waves[name], edge, end, TOLERANCE_V)
             figures[f"{name}_{step}_ns"] = settle * 1e9
     figures["settle_ns"] = max(figures.values())
+    figures["start_drift_lsb"] = function.start_drift_lsb(time, waves["outn"])
     return figures
 
 

@@ -5,6 +5,9 @@
 
 Every source reaches the macro through SOURCE_OHMS with EDGE_S edges. The
 code changes half a period before the rising clock edge that loads it.
+The clocked benches start with uic from a supply ramp of RAMP_S, with the
+clock still and the register in reset until CLOCK_START_S, by which time
+the reference has settled.
 """
 
 import sys
@@ -13,7 +16,17 @@ from pathlib import Path
 PERIOD_S = 100e-9
 EDGE_S = 0.5e-9
 SOURCE_OHMS = 100
-RESET_CYCLES = 2
+RESET_CYCLES = 0
+
+# supply ramp and reference start-up of the clocked benches
+RAMP_S = 10e-9
+KNEE_S = (20e-9, 0.4e-6)
+CLOCK_START_S = 12e-6
+
+# The step limit holds for the whole run, start-up included. At 5 ns the
+# start-up cost the function bench 49 s more at tt, and at 200 ns its
+# error moved from 0.0067 to 0.0107 LSB. 10 ns gave 0.0071 LSB.
+MAX_STEP_S = 10e-9
 
 RAMP_START = 496
 
@@ -35,8 +48,8 @@ LINEARITY_CODES = ([0] + [2 ** k for k in range(5)]
 
 
 def schedule(codes, hold=1):
-    """(load time, code) for each code, after the reset cycles."""
-    start = (RESET_CYCLES + 1) * PERIOD_S
+    """(load time, code) for each code, after the start-up and the reset cycles."""
+    start = CLOCK_START_S + (RESET_CYCLES + 1) * PERIOD_S
     return [(start + index * hold * PERIOD_S, code) for index, code in enumerate(codes)]
 
 
@@ -57,36 +70,54 @@ def level_points(changes, high, low=0):
     return points
 
 
+def ramped(points):
+    """PWL points of a level that rises with the supply from 0 V over RAMP_S."""
+    return [(0.0, 0), (RAMP_S, points[0][1])] + points[1:]
+
+
 def sources(codes, hold=1):
+    """Supplies, clock, reset, code lines and run of a clocked bench.
+
+    The register is held in reset through the start-up, so no idle clock
+    cycles precede the first load. The knee of the start-up and the end
+    of the run go to the deck as .csparam values.
+    """
     loads = schedule(codes, hold)
     stop = loads[-1][0] + hold * PERIOD_S
-    cycles = int(round(stop / PERIOD_S)) + 1
+    cycles = int(round((stop - CLOCK_START_S) / PERIOD_S)) + 1
 
-    clock = []
+    lines = [f"VDD    vdd      0  PWL(0 0 {RAMP_S * 1e9:g}n {{vdd}})",
+             f"VDDD   vddd     0  PWL(0 0 {RAMP_S * 1e9:g}n {{vddd}})"]
+
+    clock = [(0.0, 0)]
     for k in range(cycles):
-        clock += [(k * PERIOD_S, 0), (k * PERIOD_S + EDGE_S, 1),
-                  (k * PERIOD_S + PERIOD_S / 2, 1), (k * PERIOD_S + PERIOD_S / 2 + EDGE_S, 0)]
-    clock = [(0.0, 0)] + clock[1:]
-    lines = [f"VCLK   clk_s    0  {pwl([(t, f'{{vddd*{v}}}') for t, v in clock])}",
-             f"RCLK   clk_s    clk  {SOURCE_OHMS}"]
+        rise = CLOCK_START_S + k * PERIOD_S
+        clock += [(rise, 0), (rise + EDGE_S, 1),
+                  (rise + PERIOD_S / 2, 1), (rise + PERIOD_S / 2 + EDGE_S, 0)]
+    lines += [f"VCLK   clk_s    0  {pwl([(t, f'{{vddd*{v}}}') for t, v in clock])}",
+              f"RCLK   clk_s    clk  {SOURCE_OHMS}"]
 
-    reset = [(0.0, 0), (RESET_CYCLES * PERIOD_S + PERIOD_S / 2, 0),
-             (RESET_CYCLES * PERIOD_S + PERIOD_S / 2 + EDGE_S, 1)]
+    release = CLOCK_START_S + RESET_CYCLES * PERIOD_S + PERIOD_S / 2
+    reset = [(0.0, 0), (release, 0), (release + EDGE_S, 1)]
     lines += [f"VRST   rst_s    0  {pwl([(t, f'{{vddd*{v}}}') for t, v in reset])}",
               f"RRST   rst_s    rst_n  {SOURCE_OHMS}"]
 
     for bit in range(10):
         changes = [(0.0, (codes[0] >> bit) & 1)]
         changes += [(t - PERIOD_S / 2, (code >> bit) & 1) for t, code in loads]
-        points = level_points(changes, 1, 0)
+        points = ramped(level_points(changes, 1, 0))
         lines += [f"VC{bit}    c{bit}_s     0  {pwl([(t, f'{{vddd*{v}}}') for t, v in points])}",
                   f"RC{bit}    c{bit}_s     code{bit}  {SOURCE_OHMS}"]
-    lines.append(f".tran 1n {stop * 1e9:.1f}n 0 5n")
+
+    lines += [f".csparam knee_start = {KNEE_S[0]:g}",
+              f".csparam knee_end = {KNEE_S[1]:g}",
+              f".csparam run_end = {stop:g}"]
+    lines.append(f".tran 1n {stop * 1e9:.1f}n 0 {MAX_STEP_S * 1e9:g}n uic")
     return "\n".join(lines) + "\n"
 
 
 LINEARITY_RAMP_S = 10e-9
-LINEARITY_KNEE_S = (0.1e-6, 0.4e-6)
+LINEARITY_KNEE_S = (20e-9, 0.4e-6)
 LINEARITY_START_S = 12e-6
 LINEARITY_HOLD_S = 250e-9
 LINEARITY_STEP_S = 200e-9
@@ -115,7 +146,10 @@ def held_sources(codes):
                   f"RB{bit}    b{bit}_s  {line}  {SOURCE_OHMS}"]
     stop = LINEARITY_START_S + len(codes) * LINEARITY_HOLD_S
     lines += [f".csparam linearity_knee_start = {LINEARITY_KNEE_S[0]:g}",
-              f".csparam linearity_knee_end = {LINEARITY_KNEE_S[1]:g}"]
+              f".csparam linearity_knee_end = {LINEARITY_KNEE_S[1]:g}",
+              f".csparam linearity_start = {LINEARITY_START_S:g}",
+              f".csparam linearity_hold = {LINEARITY_HOLD_S:g}",
+              f".csparam linearity_holds = {len(codes)}"]
     lines.append(f".tran 100n {stop * 1e9:.1f}n 0 {LINEARITY_STEP_S * 1e9:.0f}n uic")
     return "\n".join(lines) + "\n"
 

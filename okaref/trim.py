@@ -39,9 +39,9 @@ R0_ABOVE = 5.0
 R1_BASE = 97.0
 R1_STEP = 0.5
 EMITTER_RATIO = 8
-# On resistance of one closed bypass switch (40u/0.45u, gate at 3.3 V, 7 uA)
+# On resistance of one closed bypass switch (300u/0.45u, gate at 3.3 V, 7 uA)
 # in rppd segments, from a tt operating point of one switch and one segment.
-SWITCH_SEGMENTS = {27.0: 0.111, 85.0: 0.133}
+SWITCH_SEGMENTS = {27.0: 0.0148, 85.0: 0.0176}
 
 MIDDLE = (8, 16)
 PROBE_R0 = 0

@@ -27,7 +27,7 @@ ENDS = [(0, 0), (0, trim.R12_CODES - 1), (trim.R0_CODES - 1, 0),
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    netlist = trimbench.dc_netlist(folder, os.environ["SIGNOFF_NETLIST"])
 
     guesses = trimbench.start(folder, header, netlist)
 

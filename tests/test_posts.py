@@ -34,11 +34,24 @@ def write_waves(path, time, columns):
 # function
 # ----------------------------------------------------------------------------
 
-def function_file(tmp_path, gain=1.0):
+def start_tail(time, moved):
+    """A full-scale tail that moves by moved (V) over the last microsecond of the start-up."""
+    since = time - (stimulus.CLOCK_START_S - 1e-6)
+    tail = np.where(since < 0, 0.0, moved * np.minimum(since, 1e-6) / 1e-6)
+    return tail - moved
+
+
+def function_file(tmp_path, gain=1.0, moved=0.0, bumps=(), start=0.0):
+    """Function record; bumps are (output, code, volts) added to one settled code."""
     loads = stimulus.schedule(stimulus.FUNCTION_CODES)
-    time = np.arange(0, loads[-1][0] + stimulus.PERIOD_S, 0.5e-9)
+    time = np.arange(start, loads[-1][0] + stimulus.PERIOD_S, 0.5e-9)
     outp = staircase(loads, time, gain)
-    outn = gain * 1023 * LSB - outp
+    outn = gain * 1023 * LSB - outp + start_tail(time, moved)
+    waves = {"outp": outp, "outn": outn}
+    for name, code, volts in bumps:
+        index = stimulus.FUNCTION_CODES.index(code)
+        inside = (time >= loads[index][0]) & (time < loads[index + 1][0])
+        waves[name][inside] += volts
     path = tmp_path / "function.txt"
     write_waves(path, time, [outp, outn, np.full_like(time, 0.27)])
     return path
@@ -61,6 +74,33 @@ def test_function_missing_file_fails(tmp_path):
         function.evaluate(tmp_path / "function.txt")
 
 
+@pytest.mark.parametrize("name, other", [("outp", "outn"), ("outn", "outp")])
+def test_function_worst_output(tmp_path, name, other):
+    path = function_file(tmp_path, bumps=[(name, 512, 0.3 * LSB), (other, 512, 0.1 * LSB)])
+    figures = function.evaluate(path)
+    assert figures[f"{name}_error_lsb"] == pytest.approx(0.3, rel=1e-3)
+    assert figures[f"{other}_error_lsb"] == pytest.approx(0.1, rel=1e-3)
+    assert figures["error_lsb"] == pytest.approx(0.3, rel=1e-3)
+
+
+@pytest.mark.parametrize("moved", [0.004 * LSB, -0.006 * LSB])
+def test_function_start_drift_known(tmp_path, moved):
+    figures = function.evaluate(function_file(tmp_path, moved=moved))
+    assert figures["start_drift_lsb"] == pytest.approx(abs(moved) / LSB, rel=1e-3)
+
+
+@pytest.mark.parametrize("moved", [0.02 * LSB, -0.02 * LSB])
+def test_function_unsettled_start_fails(tmp_path, moved):
+    with pytest.raises(measure.MeasureError, match="end of the start-up"):
+        function.evaluate(function_file(tmp_path, moved=moved))
+
+
+def test_function_record_without_start_fails(tmp_path):
+    path = function_file(tmp_path, start=stimulus.CLOCK_START_S - 0.5e-6)
+    with pytest.raises(measure.MeasureError, match="start-up"):
+        function.evaluate(path)
+
+
 # ----------------------------------------------------------------------------
 # settling
 # ----------------------------------------------------------------------------
@@ -76,6 +116,64 @@ def test_settling_known_tau(tmp_path):
     expected = 2 * TAU * math.log(1023 * LSB / 0.25e-3) * 1e9
     assert figures["settle_ns"] == pytest.approx(expected, rel=2e-3)
     assert figures["outp_0_to_1023_ns"] == pytest.approx(expected / 2, rel=2e-3)
+    assert figures["outn_0_to_1023_ns"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_settling_unsettled_start_fails(tmp_path):
+    loads = stimulus.schedule(stimulus.SETTLING_CODES, stimulus.SETTLING_HOLD)
+    time = np.arange(0, loads[-1][0] + stimulus.SETTLING_HOLD * stimulus.PERIOD_S, 0.1e-9)
+    outp = staircase(loads, time)
+    outn = 1023 * LSB - outp + start_tail(time, 0.05 * LSB)
+    path = tmp_path / "settling.txt"
+    write_waves(path, time, [outp, outn])
+    with pytest.raises(measure.MeasureError, match="end of the start-up"):
+        settling.evaluate(path)
+
+
+# ----------------------------------------------------------------------------
+# stimulus of the clocked benches
+# ----------------------------------------------------------------------------
+
+def pwl_points(text, name):
+    """(time, level) pairs of the PWL source called name, levels as multiples of the supply."""
+    line = next(line for line in text.splitlines() if line.split()[0] == name)
+    words = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    times = [float(word[:-1]) * 1e-9 for word in words[0::2]]
+    levels = [float(word.strip("{}").split("*")[1]) for word in words[1::2]]
+    return list(zip(times, levels))
+
+
+def level_at(points, when):
+    times, levels = zip(*points)
+    return float(np.interp(when, times, levels))
+
+
+def test_stimulus_edges_follow_schedule():
+    text = stimulus.sources(stimulus.FUNCTION_CODES)
+    loads = stimulus.schedule(stimulus.FUNCTION_CODES)
+    clock = pwl_points(text, "VCLK")
+    reset = pwl_points(text, "VRST")
+    half = stimulus.PERIOD_S / 2
+    assert level_at(clock, stimulus.CLOCK_START_S - 1e-9) == 0
+    assert level_at(reset, stimulus.CLOCK_START_S) == 0
+    assert level_at(reset, loads[0][0] - 1e-9) == 1
+    for time, code in loads:
+        assert level_at(clock, time - 1e-9) == 0
+        assert level_at(clock, time + 1e-9) == 1
+        for bit in range(10):
+            bits = pwl_points(text, f"VC{bit}")
+            assert level_at(bits, time - 1e-9) == (code >> bit) & 1
+            assert level_at(bits, time + half - 1e-9) == (code >> bit) & 1
+
+
+def test_stimulus_ramps_supplies_and_lines():
+    text = stimulus.sources([1023, 0])
+    assert f"PWL(0 0 {stimulus.RAMP_S * 1e9:g}n {{vdd}})" in text
+    assert f"PWL(0 0 {stimulus.RAMP_S * 1e9:g}n {{vddd}})" in text
+    bits = pwl_points(text, "VC9")
+    assert level_at(bits, 0) == 0
+    assert level_at(bits, stimulus.RAMP_S / 2) == pytest.approx(0.5)
+    assert level_at(bits, stimulus.RAMP_S) == 1
 
 
 # ----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import itertools
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -266,3 +267,25 @@ def test_dc_failure_refuses_errors_and_transient_operating_points():
     assert trimbench.dc_failure(0, clean + "Error: no such vector v(outp)\n") == "failed in ngspice"
     fallback = clean + "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
     assert "transient" in trimbench.dc_failure(0, fallback)
+
+
+def test_dc_netlist_drops_capacitors_only(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(
+        ".subckt okaref_core vdd vss outp\n"
+        "X1 outp vdd vdd vdd sg13_hv_pmos w=4u l=10u\n"
+        "Cw1 outp vss 1.5f\n"
+        "c2 vdd outp 2f\n"
+        "C3 outp\n"
+        "+ vss 3f\n"
+        "Rf1 outp vss 312\n"
+        ".ends okaref_core\n"
+    )
+    kept = Path(trimbench.dc_netlist(tmp_path, source)).read_text().splitlines()
+    assert kept == [".subckt okaref_core vdd vss outp", "X1 outp vdd vdd vdd sg13_hv_pmos w=4u l=10u",
+                    "Rf1 outp vss 312", ".ends okaref_core"]
+
+
+def test_dc_netlist_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        trimbench.dc_netlist(tmp_path, tmp_path / "missing.spice")

@@ -1,0 +1,699 @@
+# ----------------------------------------------------------------------------
+# okaref_core.py: layout of the unit arrays and resistor networks
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+sys.path += [os.path.join(KIT, "libs.tech/klayout/python"),
+             os.path.join(KIT, "libs.tech/klayout/python/pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# ----------------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "activ": (1, 0),   "poly":  (5, 0),   "cont":  (6, 0),   "metal1": (8, 0),
+    "metal2": (10, 0), "psd":   (14, 0),  "via1":  (19, 0),  "via2":   (29, 0),
+    "metal3": (30, 0), "nwell": (31, 0),  "tgo":   (44, 0),  "via3":   (49, 0),
+    "metal4": (50, 0), "via4":  (66, 0),  "metal5": (67, 0),
+}
+TEXT = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25), "metal5": (67, 25)}
+
+# Sheet and via resistances, typical, from libs.tech/parasitics/itf/sg13g2_typ.itf
+SHEET = {"metal1": 0.110, "metal2": 0.088, "metal3": 0.088, "metal4": 0.088, "metal5": 0.088}
+VIA_OHM = 9.0
+
+VIA = 0.19
+CONT = 0.16
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(text, x, y))
+
+    def region(self, layer, region):
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
+
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
+
+    def contacts(self, x1, x2, y, pitch=0.4):
+        """A row of contacts centred on y between x1 and x2."""
+        count = int((x2 - x1 - CONT) / pitch + 1e-6) + 1
+        start = x1 + (x2 - x1 - CONT - (count - 1) * pitch) / 2
+        for i in range(count):
+            x = snap(start + i * pitch)
+            self.box("cont", x, y - CONT / 2, x + CONT, y + CONT / 2)
+
+    def via(self, level, x, y, columns=1, rows=1, pitch=0.42, lower=None, upper=None):
+        """Via array with 0.1 um of metal around it, or the pads given as (width, height)."""
+        cut = {1: "via1", 2: "via2", 3: "via3", 4: "via4"}[level]
+        width = VIA + (columns - 1) * pitch
+        height = VIA + (rows - 1) * pitch
+        for i in range(columns):
+            for j in range(rows):
+                left = x - width / 2 + i * pitch
+                bottom = y - height / 2 + j * pitch
+                self.box(cut, left, bottom, left + VIA, bottom + VIA)
+        pads = {f"metal{level}": lower or (width + 0.2, height + 0.2),
+                f"metal{level + 1}": upper or (width + 0.2, height + 0.2)}
+        for metal, (pad_w, pad_h) in pads.items():
+            self.box(metal, x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2)
+
+    def stack(self, low, high, x, y, columns=1, rows=1, pitch=0.42, lower=None):
+        for level in range(low, high):
+            self.via(level, x, y, columns, rows, pitch, lower=lower if level == low else None)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def device(layout, kind, w, l):
+    return layout.create_cell(kind, "SG13_dev", {"w": w, "l": l})
+
+
+# ----------------------------------------------------------------------------
+# Unit cell
+# ----------------------------------------------------------------------------
+
+UNIT_W = 16.0
+UNIT_H = 18.8
+
+# M3 tracks over every unit row: (name, centre, width)
+# Every switching track lies over the select logic, below the vdd_low track.
+# The bias tracks lie above it, over the source pairs, each with a supply
+# track on both sides, so no switching net runs beside or under them.
+SEL = ["lo0", "lo1", "lo2", "lo3", "lo4", "hi0", "hi1", "hi2", "hi3", "hi4"]
+OUTPUTS = ["outp", "outn", "botp", "botn"]
+SIGNAL_W = 0.24
+TRACKS = ([("vss", 0.575, 0.75)]
+          + [(name, 1.32 + 0.46 * k, SIGNAL_W) for k, name in enumerate(SEL + OUTPUTS)]
+          + [("vdd_low", 8.92, 2.5), ("vbp", 10.7, 0.5), ("vdd", 14.25, 6.0), ("vbc", 17.9, 0.6)])
+TRACK_Y = {name: y for name, y, _ in TRACKS}
+SUPPLY_TRACKS = ("vss", "vdd_low", "vdd")
+
+# x of the M2 stub of each unit port that lands on a track
+STUB_X = {"sel": 1.0, "outp": 12.76, "outn": 14.36, "vbp": 6.0, "vbc": 12.84}
+
+# via2 from a stub onto a narrow track, no metal wider than the stub or the track
+TRACK_PAD = (0.39, SIGNAL_W)
+STUB_PAD = (0.3, 0.39)
+
+
+def source_stack(layout, canvas):
+    """Source pair and cascode with their rails, shared by units and dummies."""
+    c = canvas
+    pair = device(layout, "pmosHV", "4u", "10u")
+    cascode = device(layout, "pmosHV", "8u", "1u")
+    c.place(pair, 0.9, 8.5)
+    c.place(pair, 0.9, 13.6)
+    c.place(cascode, 12.0, 9.4)
+
+    # wells and implants, one pSD over the three devices to close their gaps
+    c.box("tgo", 0, 0, UNIT_W, UNIT_H)
+    c.box("nwell", 0, 4.2, UNIT_W, 18.4)
+    c.box("psd", 0.72, 8.1, 13.86, 18.0)
+
+    # substrate rail, vss
+    c.box("activ", 0.8, 0.4, 15.2, 0.8)
+    c.box("psd", 0.7, 0.3, 15.3, 0.9)
+    c.contacts(0.8, 15.2, 0.6, pitch=0.5)
+    c.box("metal1", 0, 0.42, UNIT_W, 0.78)
+
+    # well rail, vdd
+    c.box("activ", 0.8, 7.2, 15.2, 7.6)
+    c.contacts(0.8, 15.2, 7.4, pitch=0.5)
+    c.box("metal1", 0, 7.22, UNIT_W, 7.58)
+
+    # Both source pair gates are joined and contacted between the pairs, as
+    # far as the unit allows from the gate drivers below and above it.
+    c.box("poly", 4.8, 12.68, 7.2, 13.42)
+    c.contacts(5.0, 7.0, 13.05)
+    c.box("metal1", 5.0, 12.9, 7.0, 13.2)
+    c.via(1, 6.0, 13.05, lower=(0.39, 0.29))
+    c.box("metal2", 5.85, TRACK_Y["vbp"] - 0.25, 6.15, 13.245)
+
+    # source to the well rail, series node, cascode node over the upper pair
+    c.box("metal1", 0.97, 7.58, 1.13, 8.5)
+    c.box("metal1", 11.35, 12.5, 11.51, 13.6)
+    c.box("metal1", 0.97, 17.6, 1.13, 18.55)
+    c.box("metal1", 0.97, 18.25, 12.23, 18.55)
+    c.box("metal1", 12.07, 17.4, 12.23, 18.55)
+
+    # cascode gate, contact above the device
+    c.box("poly", 12.34, 17.5, 13.34, 18.15)
+    c.box("cont", 12.76, 17.9, 12.92, 18.06)
+    c.box("metal1", 12.695, 17.825, 12.985, 18.135)
+    c.via(1, 12.84, 17.98)
+
+    # The pair gates couple through the poly layer to the gate drivers below
+    # them and to those of the unit above, so a vdd poly strip lies in each gap.
+    c.box("poly", 0.9, 6.8, 15.1, 7.1)
+    for x in (1.6, 5.0, 8.6, 14.0):
+        c.box("cont", x - 0.08, 6.87, x + 0.08, 7.03)
+        c.box("metal1", x - 0.15, 6.82, x + 0.15, 7.22)
+    c.box("poly", 0.35, 18.4, 15.1, 18.7)
+    c.box("cont", 0.42, 18.47, 0.58, 18.63)
+    c.via(1, 0.5, 18.55, lower=(0.39, 0.29))
+    c.box("metal2", 0.305, 18.4, 4.15, 18.7)
+
+    # vdd stub from the well rail to the vdd tracks and the upper poly strip
+    c.box("metal2", 3.85, 7.255, 4.15, 18.745)
+    c.via(1, 4.0, 7.4)
+    c.via(2, 4.0, TRACK_Y["vdd_low"], rows=2)
+    c.via(2, 4.0, 16.0, rows=2)
+
+    # vss stacks from the substrate rail to the vss track, joined in metal2
+    # to shield the gate drivers above from the source pair gates below
+    for x in (0.8, 15.2):
+        c.stack(1, 3, x, 0.6)
+    c.box("metal2", 0.8, 0.45, 15.2, 0.75)
+
+
+def draw_unit(layout):
+    cell = layout.create_cell("okaref_unit")
+    c = Canvas(layout, cell)
+    source_stack(layout, c)
+
+    # select logic and switches
+    nmos_short = device(layout, "nmosHV", "0.3u", "0.45u")
+    nmos_long = device(layout, "nmosHV", "0.3u", "3u")
+    nmos_switch = device(layout, "nmosHV", "0.5u", "0.45u")
+    pmos_inverter = device(layout, "pmosHV", "0.6u", "0.45u")
+    pmos_driver = device(layout, "pmosHV", "1u", "0.45u")
+    pmos_switch = device(layout, "pmosHV", "0.3u", "0.45u")
+    c.place(nmos_long, 2.0, 2.2)        # XMN6
+    c.place(pmos_driver, 2.0, 5.4)      # XMP6
+    c.place(nmos_short, 6.0, 2.2)       # XMN4
+    c.place(pmos_inverter, 6.0, 5.4)    # XMP4
+    c.place(nmos_long, 7.5, 2.2)        # XMN5
+    c.place(pmos_driver, 10.05, 5.4)    # XMP5
+    c.place(nmos_switch, 11.78, 2.0)    # XMN7
+    c.place(pmos_switch, 11.78, 5.4)    # XMP7
+    c.place(nmos_switch, 13.38, 2.0)    # XMN8
+    c.place(pmos_switch, 13.38, 5.4)    # XMP8
+
+    # The small PMOS devices sit closer than the pSD spacing, so one pSD covers the row.
+    c.box("psd", 1.8, 5.0, 14.7, 6.8)
+
+    # sources to the rails
+    c.box("metal1", 5.45, 0.78, 5.61, 2.2)
+    c.box("metal1", 2.9, 6.4, 3.06, 7.22)
+    c.box("metal1", 6.07, 0.78, 6.23, 2.2)
+    c.box("metal1", 6.07, 6.0, 6.23, 7.22)
+    c.box("metal1", 7.57, 0.78, 7.73, 2.2)
+    c.box("metal1", 10.12, 6.4, 10.28, 7.22)
+
+    # inverter and driver gates, joined through the channel
+    for left, contact in ((2.34, 2.72), (6.34, 6.42), (10.39, 10.37)):
+        c.box("poly", left, 2.6, left + 0.45, 5.3)
+        c.box("poly", contact - 0.07, 2.95, contact + 0.23, 3.25)
+        c.box("cont", contact, 3.02, contact + CONT, 3.18)
+
+    # vdd shield between the gate drivers and the source pair gates, and
+    # between the drain stub and the lower pair
+    c.box("metal2", 0.9, 7.3, 13.17, 7.54)
+    c.box("metal2", 12.6, 7.3, 12.95, 9.85)
+
+    # sel, to both gates
+    c.box("metal1", 2.645, 2.945, 6.655, 3.255)
+    c.via(1, 4.5, 3.1)
+    c.box("metal2", 0.805, 2.905, 4.695, 3.295)
+    c.box("metal2", 0.85, 1.1, 1.15, TRACK_Y["hi4"] + 0.21)
+
+    # selb
+    c.box("metal1", 6.9, 2.2, 7.06, 6.0)
+    c.box("metal1", 6.9, 2.945, 10.605, 3.255)
+
+    # gaten, from the left driver to both switch gates
+    c.box("metal1", 2.07, 1.425, 2.23, 6.4)
+    c.box("metal1", 2.005, 1.425, 2.295, 1.735)
+    c.via(1, 2.15, 1.58)
+    c.via(1, 2.15, 6.08)
+    c.box("metal2", 1.955, 1.385, 14.14, 1.775)
+    c.box("metal2", 1.955, 5.885, 12.295, 6.275)
+    c.box("poly", 13.72, 1.43, 14.17, 1.9)
+    c.box("cont", 13.865, 1.5, 14.025, 1.66)
+    c.box("metal1", 13.8, 1.425, 14.09, 1.735)
+    c.via(1, 13.945, 1.58)
+    c.box("poly", 12.12, 5.8, 12.57, 6.23)
+    c.box("poly", 11.95, 5.93, 12.25, 6.23)
+    c.box("cont", 12.02, 6.0, 12.18, 6.16)
+    c.box("metal1", 11.955, 5.92, 12.245, 6.24)
+    c.via(1, 12.1, 6.08, lower=(0.29, 0.32))
+
+    # gatep, from the right driver to both switch gates
+    c.box("metal1", 10.95, 1.48, 11.11, 6.4)
+    c.box("metal1", 10.95, 1.48, 12.495, 1.68)
+    c.box("poly", 12.12, 1.43, 12.57, 1.9)
+    c.box("cont", 12.265, 1.5, 12.425, 1.66)
+    c.box("metal1", 10.885, 3.545, 11.175, 3.855)
+    c.via(1, 11.03, 3.7)
+    c.box("metal2", 10.835, 3.505, 14.14, 3.895)
+    c.box("poly", 13.72, 3.55, 14.17, 5.3)
+    c.box("cont", 13.865, 3.62, 14.025, 3.78)
+    c.box("metal1", 13.8, 3.54, 14.09, 3.86)
+    c.via(1, 13.945, 3.7, lower=(0.29, 0.32))
+
+    # drain, switches to the cascode
+    c.box("metal1", 11.85, 2.0, 12.01, 5.7)
+    c.box("metal1", 13.45, 2.0, 13.61, 5.7)
+    c.via(1, 11.93, 4.4)
+    c.via(1, 13.53, 4.4)
+    c.box("metal2", 11.735, 4.205, 13.725, 4.595)
+    c.box("metal2", 13.38, 4.205, 13.68, 9.795)
+    c.via(1, 13.53, 9.6)
+
+    # outputs
+    c.box("metal1", 12.68, 2.0, 12.84, 5.7)
+    c.box("metal1", 14.28, 2.0, 14.44, 5.7)
+    c.via(1, 12.76, 5.05)
+    c.via(1, 14.36, 5.05)
+    c.box("metal2", 12.61, 4.855, 12.91, TRACK_Y["botp"] + 0.21)
+    c.box("metal2", 14.21, 4.855, 14.51, TRACK_Y["botn"] + 0.2)
+
+    # The cascode drain runs in metal1 under the bias tracks, so a vdd strip
+    # of metal2 covers it from the end of the drain stub up.
+    c.box("metal2", 13.3, 10.01, 13.76, 17.45)
+    c.via(2, 13.53, TRACK_Y["vdd"])
+    return cell
+
+
+def draw_dummy(layout):
+    """Source pair and cascode with every terminal on vdd."""
+    cell = layout.create_cell("okaref_dummy")
+    c = Canvas(layout, cell)
+    source_stack(layout, c)
+    for x, y in ((11.43, 13.05), (12.15, 15.2), (13.53, 15.2)):
+        c.via(1, x, y)
+        c.via(2, x, y)
+    c.via(2, 6.0, 12.2)
+    c.box("metal2", 12.645, 16.6, 13.035, 18.175)
+    c.via(2, 12.84, 16.8)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Placement map
+# ----------------------------------------------------------------------------
+
+# One letter a unit, top row first: upper groups A B C D E (hi0 .. hi4), lower
+# groups a b c d e (lo0 .. lo4), x a dummy. The ring of dummies is added around
+# this map. Every group of two or more is symmetric about the array's centre,
+# so a linear gradient cancels in it, and the two single units sit half a pitch
+# either side of the centre. Both groups of 16 have the whole array's mean
+# square distance from the centre along each axis, so a quadratic gradient
+# moves them like the mean unit, and each lower group of 8 is the transpose of
+# the upper one.
+PLACEMENT = [
+    "cdeEEedc",
+    "DCEeeECD",
+    "eEbDDBEe",
+    "EedxAdeE",
+    "EedaxdeE",
+    "eEBDDbEe",
+    "DCEeeECD",
+    "cdeEEedc",
+]
+
+
+def unit_map():
+    """{(column, row): (select net, output pair, instance)} of the inner array, row 0 at the bottom."""
+    counts = {}
+    units = {}
+    for row, text in enumerate(reversed(PLACEMENT)):
+        for column, letter in enumerate(text):
+            if letter == "x":
+                continue
+            half = "hi" if letter.isupper() else "lo"
+            bit = "abcde".index(letter.lower())
+            index = counts.get(letter, 0)
+            counts[letter] = index + 1
+            pair = ("outp", "outn") if half == "hi" else ("botp", "botn")
+            units[(column, row)] = (f"{half}{bit}", pair, f"x{half}{bit}_{index}")
+    return units
+
+
+# ----------------------------------------------------------------------------
+# Array, tracks and straps
+# ----------------------------------------------------------------------------
+
+COLUMNS = ROWS = 10
+ARRAY_W = COLUMNS * UNIT_W
+ARRAY_H = ROWS * UNIT_H
+LEFT_STRAPS = SEL
+RIGHT_STRAPS = OUTPUTS
+BIAS_STRAPS = ["vbp", "vbc"]
+STRAP_W = 0.5
+
+# The bias straps run on metal5 between vdd guards, over a vdd plane of
+# metal4 that shields them from the select tracks passing under it.
+SHIELD_X = (-5.1, -0.1)
+GUARD_X = (-0.5, -3.5)
+HOLE = 0.3
+
+
+def left_strap_x(name):
+    return -6.0 - LEFT_STRAPS.index(name)
+
+
+def right_strap_x(name):
+    return ARRAY_W + 1.0 + RIGHT_STRAPS.index(name)
+
+
+def bias_strap_x(name):
+    return -1.5 - BIAS_STRAPS.index(name)
+
+
+def track_span(name):
+    """x of both ends of a track in a row of units."""
+    if name in LEFT_STRAPS:
+        return left_strap_x(name) - 0.45, ARRAY_W
+    if name in RIGHT_STRAPS:
+        return 0, right_strap_x(name) + 0.45
+    if name in BIAS_STRAPS:
+        return bias_strap_x(name) - 0.45, ARRAY_W - UNIT_W + 1.0
+    return SHIELD_X[0] + 0.1, ARRAY_W
+
+
+def draw_array(layout, top):
+    c = Canvas(layout, top)
+    unit, dummy = draw_unit(layout), draw_dummy(layout)
+    units = unit_map()
+    placed = {}
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            x, y = column * UNIT_W, row * UNIT_H
+            inner = (column - 1, row - 1)
+            if inner in units:
+                select, pair, name = units[inner]
+                c.place(unit, x, y)
+                c.via(2, x + STUB_X["sel"], y + TRACK_Y[select], lower=STUB_PAD, upper=TRACK_PAD)
+                c.via(2, x + STUB_X["outp"], y + TRACK_Y[pair[0]], lower=STUB_PAD, upper=TRACK_PAD)
+                c.via(2, x + STUB_X["outn"], y + TRACK_Y[pair[1]], lower=STUB_PAD, upper=TRACK_PAD)
+                c.via(2, x + STUB_X["vbp"], y + TRACK_Y["vbp"])
+                c.via(2, x + STUB_X["vbc"], y + TRACK_Y["vbc"])
+                placed[name] = (x, y)
+            else:
+                c.place(dummy, x, y)
+
+    # tracks, full in the rows of units, supplies alone in the ring rows
+    holes = db.Region()
+    for row in range(ROWS):
+        y = row * UNIT_H
+        for name, centre, width in TRACKS:
+            if name not in SUPPLY_TRACKS and not 0 < row < ROWS - 1:
+                continue
+            left, right = track_span(name)
+            c.box("metal3", left, y + centre - width / 2, right, y + centre + width / 2)
+            if name in LEFT_STRAPS or name in RIGHT_STRAPS:
+                strap = left_strap_x(name) if name in LEFT_STRAPS else right_strap_x(name)
+                c.via(3, strap, y + centre, lower=TRACK_PAD)
+            elif name in BIAS_STRAPS:
+                x = bias_strap_x(name)
+                c.stack(3, 5, x, y + centre)
+                reach = 0.195 + HOLE
+                holes.insert(db.DBox(x - reach, y + centre - reach, x + reach, y + centre + reach).to_itype(layout.dbu))
+            elif name != "vss" and 0 < row < ROWS - 1:
+                c.via(3, SHIELD_X[0] + 0.8, y + centre, columns=2, rows=3, pitch=0.48)
+
+    # select straps at the left, output straps at the right
+    for name in LEFT_STRAPS:
+        x = left_strap_x(name)
+        c.box("metal4", x - STRAP_W / 2, UNIT_H - 0.5, x + STRAP_W / 2, ARRAY_H - UNIT_H + 0.5)
+        c.label("metal4", name, x, UNIT_H)
+    for name in RIGHT_STRAPS:
+        x = right_strap_x(name)
+        c.box("metal4", x - STRAP_W / 2, NET_Y + 1.0, x + STRAP_W / 2, ARRAY_H - UNIT_H + 0.5)
+
+    # bias straps over their vdd plane
+    plane = db.Region(db.DBox(SHIELD_X[0], UNIT_H - 1.0, SHIELD_X[1], ARRAY_H - UNIT_H + 1.0).to_itype(layout.dbu))
+    c.region("metal4", plane - holes)
+    for name in BIAS_STRAPS:
+        x = bias_strap_x(name)
+        c.box("metal5", x - STRAP_W / 2, UNIT_H - 0.5, x + STRAP_W / 2, ARRAY_H - UNIT_H + 0.5)
+        c.label("metal5", name, x, UNIT_H)
+    for x in GUARD_X:
+        c.box("metal5", x - STRAP_W / 2, UNIT_H - 0.5, x + STRAP_W / 2, ARRAY_H - UNIT_H + 0.5)
+        for row in range(1, ROWS - 1):
+            c.via(4, x, row * UNIT_H + TRACK_Y["vdd"], rows=3)
+
+    # supply straps over every column
+    for column in range(COLUMNS):
+        x = column * UNIT_W
+        c.box("metal4", x + 2.5, 0, x + 5.5, ARRAY_H)
+        c.box("metal4", x + 8.5, 0, x + 10.0, ARRAY_H)
+        for row in range(ROWS):
+            y = row * UNIT_H
+            c.via(3, x + 4.0, y + TRACK_Y["vdd"], columns=5, rows=6, pitch=0.48)
+            c.via(3, x + 4.0, y + TRACK_Y["vdd_low"], columns=5, rows=4, pitch=0.48)
+            c.via(3, x + 9.25, y + TRACK_Y["vss"], columns=3)
+    c.label("metal4", "vdd", 4.0, 1.0)
+    c.label("metal4", "vss", 9.25, 1.0)
+    return placed
+
+
+# ----------------------------------------------------------------------------
+# Resistor networks
+# ----------------------------------------------------------------------------
+
+# Ten columns of segments, a dummy at each end of every row, then tile L
+# (columns 1 to 4) and tile R (columns 5 to 8). Each tile of a row is one group
+# of four parallel segments. Above the middle, p takes tile L and n tile R;
+# below it they swap. Both RL groups sit in row 17 with their return port in
+# the dummy tile below them (row 16), so each return link is drawn exactly like
+# the links between the groups above them.
+NET_PITCH_X = 5.0
+NET_PITCH_Y = 6.2
+NET_ROWS = 34
+NET_X = ARRAY_W + 12.0
+NET_Y = (ARRAY_H - NET_ROWS * NET_PITCH_Y) / 2
+RL_ROW = 17
+PORT_ROW = 16
+BAR_LOW = (-0.43, -0.13)     # contact bars of the rppd PCell, from its origin
+BAR_HIGH = (4.68, 4.98)
+BAR_INSET = 0.02
+RETURN_LABEL_Y = sum(BAR_HIGH) / 2
+TOP_LANDING = (4.68, 6.6)    # metal1 at the top of row 33, nothing above it
+LOWER_LANDING = (4.68, 5.55)  # metal1 at the top of row 15, 0.22 um below the bars of row 16
+LONG_LINK_W = 4.0
+# tile left at the top, metals, side column, height of the bend above row 16, turn column
+LONG_LINKS = (("L", (2, 3), 0, 2.3, 5), ("R", (4, 5), 9, 3.5, 4))
+
+
+def segment_origin(column, row):
+    return NET_X + 0.2 + column * NET_PITCH_X, NET_Y + 0.61 + row * NET_PITCH_Y
+
+
+def tile_columns(tile):
+    return range(1, 5) if tile == "L" else range(5, 9)
+
+
+def tile_span(tile):
+    columns = tile_columns(tile)
+    return segment_origin(columns[0], 0)[0] + BAR_INSET, segment_origin(columns[-1], 0)[0] + 4.0 - BAR_INSET
+
+
+def long_link_points(side, turn):
+    """Centres of the top and lower landings, and x of the side and turn columns."""
+    top_y = segment_origin(0, NET_ROWS - 1)[1] + sum(TOP_LANDING) / 2
+    lower_y = segment_origin(0, PORT_ROW - 1)[1] + sum(LOWER_LANDING) / 2
+    return top_y, lower_y, segment_origin(side, 0)[0] + 2.0, segment_origin(turn, 0)[0] + 2.0
+
+
+def draw_networks(layout, top):
+    c = Canvas(layout, top)
+    segment = device(layout, "rppd", "4u", "4.55u")
+    for row in range(NET_ROWS):
+        for column in range(10):
+            c.place(segment, *segment_origin(column, row))
+
+    # dummies, each shorted by a strip at its side
+    for row in range(NET_ROWS):
+        for column in range(10):
+            dummy = column in (0, 9) or row in (0, PORT_ROW)
+            if not dummy:
+                continue
+            x, y = segment_origin(column, row)
+            if column == 0:
+                c.box("metal1", x - 0.45, y + BAR_LOW[0], x - 0.15, y + BAR_HIGH[1])
+                c.box("metal1", x - 0.45, y + BAR_LOW[0], x + 0.5, y + BAR_LOW[1])
+                c.box("metal1", x - 0.45, y + BAR_HIGH[0], x + 0.5, y + BAR_HIGH[1])
+            else:
+                c.box("metal1", x + 4.15, y + BAR_LOW[0], x + 4.45, y + BAR_HIGH[1])
+                c.box("metal1", x + 3.5, y + BAR_LOW[0], x + 4.45, y + BAR_LOW[1])
+                c.box("metal1", x + 3.5, y + BAR_HIGH[0], x + 4.45, y + BAR_HIGH[1])
+
+    # The dummies of the outer columns and of row 0 are tied to vss, so that no
+    # net of the extracted netlist floats.
+    left_x = segment_origin(0, 0)[0]
+    right_x = segment_origin(9, 0)[0]
+    bottom_y = segment_origin(0, 0)[1]
+    top_y = segment_origin(0, NET_ROWS - 1)[1]
+    c.box("metal1", left_x - 0.45, bottom_y + BAR_LOW[0], left_x - 0.15, top_y + BAR_HIGH[1])
+    c.box("metal1", right_x + 4.15, bottom_y + BAR_LOW[0], right_x + 4.45, top_y + BAR_HIGH[1])
+    c.box("metal1", left_x - 0.45, bottom_y + BAR_LOW[0], right_x + 4.45, bottom_y + BAR_LOW[1])
+    vss_w = dict((name, width) for name, _, width in TRACKS)["vss"]
+    c.stack(1, 3, left_x - 0.3, TRACK_Y["vss"], lower=(0.3, 0.39))
+    c.box("metal3", ARRAY_W, TRACK_Y["vss"] - vss_w / 2, left_x - 0.1, TRACK_Y["vss"] + vss_w / 2)
+
+    # links between groups: a strap from the bars of one row to the bars of the next
+    for tile in ("L", "R"):
+        left, right = tile_span(tile)
+        for row in list(range(1, 15)) + list(range(PORT_ROW, NET_ROWS - 1)):
+            y = segment_origin(0, row)[1]
+            c.box("metal1", left, y + BAR_HIGH[0], right, y + NET_PITCH_Y + BAR_LOW[1])
+        for row, (low, high) in ((PORT_ROW - 1, LOWER_LANDING), (NET_ROWS - 1, TOP_LANDING)):
+            y = segment_origin(0, row)[1]
+            c.box("metal1", left, y + low, right, y + high)
+        y = segment_origin(0, 1)[1]
+        c.box("metal1", left, y - 0.70, right, y + BAR_LOW[1])
+
+    # long links from the top of the upper half to the top of the lower half,
+    # p on metal2 and metal3, n on metal4 and metal5
+    for tile, metals, side, bend, turn in LONG_LINKS:
+        top_y, lower_y, side_x, turn_x = long_link_points(side, turn)
+        bend_y = segment_origin(0, PORT_ROW)[1] + bend
+        other = "R" if tile == "L" else "L"
+        for column in tile_columns(tile):
+            c.stack(1, metals[-1], segment_origin(column, 0)[0] + 2.0, top_y, columns=7, rows=3, pitch=0.48)
+        for column in tile_columns(other):
+            c.stack(1, metals[-1], segment_origin(column, 0)[0] + 2.0, lower_y, columns=7, rows=2, pitch=0.48)
+        half = LONG_LINK_W / 2
+        for metal in metals:
+            name = f"metal{metal}"
+            base = segment_origin(0, NET_ROWS - 1)[1]
+            span = tile_span(tile)
+            c.box(name, min(side_x - half, span[0]), base + TOP_LANDING[0], max(side_x + half, span[1]), base + TOP_LANDING[1])
+            c.box(name, side_x - half, bend_y - half, side_x + half, base + TOP_LANDING[1])
+            c.box(name, min(side_x, turn_x) - half, bend_y - half, max(side_x, turn_x) + half, bend_y + half)
+            base = segment_origin(0, PORT_ROW - 1)[1]
+            c.box(name, turn_x - half, base + LOWER_LANDING[0], turn_x + half, bend_y + half)
+            span = tile_span(other)
+            c.box(name, span[0], base + LOWER_LANDING[0], span[1], base + LOWER_LANDING[1])
+
+    # feeds from the array on metal5
+    feeds = {"outn": ("L", segment_origin(0, 1)[1] - 0.415, None),
+             "outp": ("R", segment_origin(0, 1)[1] - 0.415, segment_origin(0, 0)[1] + 2.3),
+             "botp": ("L", segment_origin(0, RL_ROW)[1] + 5.375, None),
+             "botn": ("R", segment_origin(0, RL_ROW)[1] + 5.375, segment_origin(0, RL_ROW + 1)[1] + 2.3)}
+    for name, (tile, land_y, run_y) in feeds.items():
+        strap_x = right_strap_x(name)
+        run_y = run_y or land_y
+        c.via(4, strap_x, run_y, lower=(STRAP_W, 0.39))
+        span = tile_span(tile)
+        turn_x = segment_origin(tile_columns(tile)[0], 0)[0] + 2.0
+        c.box("metal5", strap_x - 0.2, run_y - 0.3, turn_x + 0.3, run_y + 0.3)
+        c.box("metal5", turn_x - 0.3, min(run_y, land_y) - 0.3, turn_x + 0.3, max(run_y, land_y) + 0.3)
+        c.box("metal5", turn_x - 0.3, land_y - 0.3, span[1], land_y + 0.3)
+        for column in tile_columns(tile):
+            c.stack(1, 5, segment_origin(column, 0)[0] + 2.0, land_y, columns=3)
+
+    # ports on the network
+    for name, tile, row, y in (("outp", "R", 1, BAR_LOW[0] - 0.1), ("outn", "L", 1, BAR_LOW[0] - 0.1),
+                               ("agndp", "L", PORT_ROW, RETURN_LABEL_Y), ("agndn", "R", PORT_ROW, RETURN_LABEL_Y)):
+        x, base = segment_origin(tile_columns(tile)[0], row)
+        c.label("metal1", name, x + 2.0, base + y)
+
+
+# ----------------------------------------------------------------------------
+# Resistance of the drawn links and lines
+# ----------------------------------------------------------------------------
+
+
+def link_ohm(row):
+    """The link from the bars at the top of one row to the bars at the bottom of the next."""
+    length = segment_origin(0, row + 1)[1] + sum(BAR_LOW) / 2 - segment_origin(0, row)[1] - sum(BAR_HIGH) / 2
+    return SHEET["metal1"] * length / (4.0 - 2 * BAR_INSET) / 4
+
+
+def remainder_ohm():
+    """Metal1 from the end of a return link, the centre of the port tile's bars, to the port's label."""
+    return SHEET["metal1"] * abs(RETURN_LABEL_Y - sum(BAR_HIGH) / 2) / (4.0 - 2 * BAR_INSET)
+
+
+def long_link_ohm(tile):
+    """From the top of the upper half to the top of the lower half, squares and vias counted."""
+    _, metals, side, bend, turn = next(link for link in LONG_LINKS if link[0] == tile)
+    top_y, lower_y, side_x, turn_x = long_link_points(side, turn)
+    bend_y = segment_origin(0, PORT_ROW)[1] + bend
+    squares = (top_y - bend_y + abs(side_x - turn_x) + bend_y - lower_y) / LONG_LINK_W
+    # each landing bar counted as two pitches of its length
+    squares += 2 * NET_PITCH_X / (TOP_LANDING[1] - TOP_LANDING[0])
+    squares += 2 * NET_PITCH_X / (LOWER_LANDING[1] - LOWER_LANDING[0])
+    sheet = 1 / sum(1 / SHEET[f"metal{metal}"] for metal in metals)
+    levels = metals[-1] - 1
+    vias = levels * VIA_OHM / (7 * 3 * 4) + levels * VIA_OHM / (7 * 2 * 4)
+    return sheet * squares + vias
+
+
+def line_ohm(metal, length, width):
+    return SHEET[metal] * length / width
+
+
+def report():
+    track = dict((name, width) for name, _, width in TRACKS)
+    figures = [
+        ("rm_link_ohm", link_ohm(RL_ROW + 1)),
+        ("rl_link_p_ohm", link_ohm(PORT_ROW)),
+        ("rl_link_n_ohm", link_ohm(PORT_ROW)),
+        ("return_remainder_p_ohm", remainder_ohm()),
+        ("return_remainder_n_ohm", remainder_ohm()),
+        ("long_link_p_ohm", long_link_ohm("L")),
+        ("long_link_n_ohm", long_link_ohm("R")),
+        ("vdd_track_ohm", line_ohm("metal3", ARRAY_W, track["vdd"])),
+        ("vdd_strap_ohm", line_ohm("metal4", ARRAY_H, 3.0)),
+        ("vbp_track_ohm", line_ohm("metal3", track_span("vbp")[1] - track_span("vbp")[0], track["vbp"])),
+        ("vbp_strap_ohm", line_ohm("metal5", ARRAY_H - 2 * UNIT_H + 1.0, STRAP_W)),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.4g}")
+
+
+# ----------------------------------------------------------------------------
+# Top cell
+# ----------------------------------------------------------------------------
+
+
+def build():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("okaref_core")
+    placed = draw_array(layout, top)
+    draw_networks(layout, top)
+
+    # probe on the drain of the one-unit group
+    x, y = placed["xhi0_0"]
+    Canvas(layout, top).label("metal2", "xhi0_0_drain", x + 13.53, y + 7.0)
+    return layout, top
+
+
+def main():
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/okaref_core.gds"
+    layout, top = build()
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(output, options)
+    report()
+
+
+if __name__ == "__main__":
+    main()

@@ -68,14 +68,21 @@ the `signoff` command, the whole check runs with
 
     bash .ci/run
 
-which installs the Python packages, builds the register netlist and the bench
-stimulus, runs the tests and then `signoff run` on every configuration in
-`signoff/`. Two make targets serve day-to-day work:
+which installs the Python packages, builds the register netlist, the bench
+stimulus and the core's layout, runs the tests and then `signoff run` on every
+configuration in `signoff/`: `okaref.toml` for the whole circuit and
+`okaref_core.toml` for the drawn core (DRC, LVS, extraction and its group
+currents). The layout script needs KLayout's Python module, found through
+`$PYTHON_EXE`. These make targets serve day-to-day work:
 
-| Command     | What it does |
-|-------------|--------------|
-| `make sim`  | runs the whole circuit at the typical corner and plots its transfer in `doc/transfer.png` |
-| `make test` | runs pytest and the sign-off, then prints the pending list |
+| Command               | What it does |
+|-----------------------|--------------|
+| `make sim`            | runs the whole circuit at the typical corner and plots its transfer in `doc/transfer.png` |
+| `make layout`         | draws okaref_core into `build/gds/okaref_core.gds` and prints its link and line resistances |
+| `make layoutplot`     | draws `doc/layout.png` from the GDS |
+| `make test`           | runs pytest and the sign-off, then prints the pending list |
+| `make crossings`      | runs the shortest bench of each block at the crossings of `crossings/okaref.toml` (outside CI) |
+| `make linearity-ends` | runs the linearity bench at both ends of both trims, 10 samples at tt (outside CI) |
 
 ## Sign-off
 
@@ -94,5 +101,7 @@ that everything that failed stands in `signoff/pending`.
 | `okaref/`   | measurement, trim procedure, stimulus and netlist writer (Python) |
 | `scripts/`  | datasheet plots, the results table and bench CPU times from a sign-off run |
 | `tests/`    | pytest tests, test cases and planted faults |
-| `signoff/`  | sign-off configuration, locked limits and the pending list |
+| `layout/`   | the klayout.db script that draws okaref_core |
+| `signoff/`  | sign-off configurations, locked limits and the pending list |
+| `crossings/`, `records/` | configurations of runs kept outside CI |
 | `doc/`      | datasheet, design review, design failures and plots |
