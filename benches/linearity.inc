@@ -21,7 +21,9 @@
 * slow stopped at Q1 with a time step too small 0.26 us into the run, and
 * with trtol 50 there 2 of the same 8 still stopped. The window opens at
 * 20 ns, because at trim_r12 = 0 the open 300 um bypass switches move the
-* knee as early as 57 ns in some samples. Past the knee the reference only
+* knee as early as 57 ns in some samples, and closes at 2 us, because slow
+* sample 26 of the extracted core stopped at Q1 1.69 us into the run with
+* reltol 1e-3. Past the knee the reference only
 * settles and the codes only have to settle, so trtol is 200, except in the
 * last 70 ns of each hold, where reltol 1e-4 and trtol 7 return. With
 * reltol 1e-3 there, Newton leaves the output of the extracted core about

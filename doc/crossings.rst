@@ -67,9 +67,10 @@ The crossings are run outside CI, since no locked row names them, with
 
 which runs the project's function, settling, current, startup (1 us ramp)
 and loop benches once at each crossing, one ngspice thread a run and two runs
-at once, and writes the table of section 2 to build/crossings/table.txt. The rows of crossings/okaref.toml hold each figure
-to the specification's limit, so build/crossings/spec/table.md marks every
-miss.
+at once (``JOBS=N`` sets another number), and writes the table of section 2
+to build/crossings/table.txt. The rows of crossings/okaref.toml hold each
+figure to the specification's limit, so build/crossings/spec/table.md marks
+every miss.
 
 The function, settling and current benches start with uic from a 10 ns ramp
 of VDD, VDDD, the trim pins and the code lines, with the register in reset and
@@ -80,12 +81,13 @@ over the last microsecond before the clock starts.
 2 Results
 =========
 
-The figures below are from one run of ``make crossings`` on the schematics
-with estimated wire loads, on the working tree after commit 5fa0902 on
-2026-12-24. The limits are those of the specification: the function error
-at most 1 LSB, settling at most 80 ns, the start-up at most 50 us after a
-1 us ramp and the loop phase margin at least 60 degrees. The supply current
-is specified at tt alone (at most 1 mA) and is given here for reference.
+The figures below are from one run of ``make crossings`` (``JOBS=5``) on the
+working tree of commit 5139a1d on 2026-12-24, with the drawn and extracted
+okaref_core and the other blocks as schematics. The limits are those of the
+specification: the function error at most 1 LSB, settling at most 80 ns, the
+start-up at most 50 us after a 1 us ramp and the loop phase margin at least
+60 degrees. The supply current is specified at tt alone (at most 1 mA) and
+is given here for reference.
 
 .. list-table::
    :header-rows: 1
@@ -99,83 +101,74 @@ is specified at tt alone (at most 1 mA) and is given here for reference.
      - Phase margin (deg)
      - DC loop gain (dB)
    * - slow_cold_high
-     - 0.0058
-     - 49.37
-     - 0.547
+     - 0.0158
+     - 66.99
+     - 0.558
      - 4.50
-     - 513.38
-     - 79.7
+     - 513.4
+     - 79.6
      - 101.0
    * - slow_cold_low
-     - 0.0077
-     - 50.46
-     - 0.531
-     - 5.83
-     - 513.37
-     - 79.8
+     - 0.0159
+     - 68.71
+     - 0.541
+     - 5.77
+     - 513.4
+     - 79.6
      - 97.7
    * - fast_hot_low
-     - no figure
-     - no figure
-     - 0.671
-     - 12.73
-     - 509.65
-     - 88.9
-     - 34.5
+     - 0.0090
+     - 57.87
+     - 0.655
+     - 6.91
+     - 510.2
+     - 80.3
+     - 84.4
    * - fast_cold
-     - 0.0045
-     - 40.67
-     - 0.652
-     - 2.13
-     - 509.90
-     - 77.4
+     - 0.0086
+     - 55.47
+     - 0.662
+     - 2.30
+     - 509.9
+     - 77.3
      - 99.6
    * - passives_high
-     - 0.0076
-     - 49.24
-     - 0.541
-     - 6.39
-     - 508.03
-     - 80.6
+     - 0.0139
+     - 67.57
+     - 0.551
+     - 6.28
+     - 508.0
+     - 80.5
      - 96.4
    * - passives_low
-     - 0.0072
-     - 42.19
-     - 0.654
-     - 5.79
-     - 517.47
-     - 80.2
-     - 90.9
+     - 0.0087
+     - 57.38
+     - 0.663
+     - 5.73
+     - 517.5
+     - 80.1
+     - 91.9
 
 Full scale is the final value of the start-up run. Every figure meets its
-limit where the bench gives one. At tt the same start gives 0.0073 LSB,
-45.61 ns and 0.591 mA (``signoff sim signoff/okaref.toml BENCH --corner
-tt``). The run took 87.6 CPU minutes in 30 runs, the function runs 8.2 to
-9.4 minutes each.
+limit. In that run the function, settling and current benches at
+fast_hot_low stopped at Q1 with a time step too small 69.6 ns into the
+supply ramp, inside the loose first phase of the start, which then ended at
+100 ns. The careful phase now starts at 20 ns (Design failures, entry 23),
+and the three figures of fast_hot_low above are from a rerun of those
+benches with it (``signoff sim crossings/okaref.toml function settling
+--corner fast_hot_low`` and the same for current). The other five crossings
+of these three benches were not rerun, so they ran with the careful phase
+from 100 ns. The 30 runs took 100.4 CPU minutes and the three reruns 14.7,
+the function runs 10.1 to 11.4 minutes each on a loaded machine.
 
 3 Findings
 ==========
 
-At fast_hot_low (ff, 85 C, 3.0 V) the function and settling posts refuse
-their runs, because full scale still moved by 0.72 LSB over the last
-microsecond before the clock starts. The reference loop there has a DC gain
-of 34.5 dB against 90.9 to 101.0 dB at the other crossings, and its crossover
-falls to 67 kHz from 145 to 230 kHz. Full scale then settles with a time
-constant of about 2.2 us. Start-up transients of the macro alone (10 ns ramp,
-clock still) leave full scale 623 uV short of its final value at 12 us,
-17 uV at 20 us and 1.8 uV at 25 us, while every other crossing is within
-0.6 uV at 12 us.
-
-The cause is the output clamp XMCL of okaref_erramp. Its comment takes 0.86 V
-(ss, 3.0 V, -40 C) as the lowest working level of the gate line vbp, but vbp
-settles at 0.66 V at ff, 85 C and 3.0 V, where the clamp conducts into the
-amplifier output. With XMCL left out of the netlist, the same start-up is
-within 0.5 uV at 12 us and full scale ends at 510.17 mV instead of
-509.59 mV. The level at which the clamp holds the line must stay well
-below 0.66 V at this crossing. Until it does, the clocked benches give no
-figure there.
-
-A function run at fast_hot_low with the clock held still for 25 us instead
-of 12 us gives 0.0039 LSB, with full scale moving by 0.0021 LSB over the last
-microsecond of the start. The longer start costs the function bench 51 s of
-CPU time at tt (501 against 450 s), so the benches keep 12 us.
+No block stopped working or missed a row at the crossings. The loop's DC
+gain is lowest at fast_hot_low (84.4 dB) and its phase margin lowest at
+fast_cold (77.3 deg). Settling is slowest at slow_cold_low (68.7 ns, with the
+extracted core), 11 ns inside the limit. An earlier run with an output clamp
+in okaref_erramp, tried for the start-up over mismatch and since removed,
+found that clamp conducting at fast_hot_low: the loop gain fell to 34.5 dB
+and full scale settled with a 2.2 us time constant (Design failures,
+entry 24).

@@ -401,3 +401,27 @@ between the two halves of each network, on one 3 um metal, measured 9.9 and
 first used eleven operating points, and at slow the first was still in
 gmin stepping after 6 minutes, so it now starts from a supply ramp with
 uic (80 s at slow).
+
+26 The extracted core in the whole-circuit runs
+===============================================
+
+The CI run of commit 5139a1d was the first with the extracted okaref_core in
+every bench, and it failed where the schematic had passed. Slow linearity
+sample 26 stopped at Q1 1.69 us into its run, in the loose phase after the
+knee, so dnl and inl lacked one of 90 samples. The careful phase of the
+linearity runs now lasts to 2 us, and the sample then runs through (DNL
+0.275 LSB, 43 s). The start-up runs of the 100 us ramp at tt and slow
+stopped at Q1 51.1 and 65.9 us into the ramp, where the schematic had
+settled in 3.36 and 3.26 us, and 3 of the 5 mismatch samples at slow
+stopped at 65 to 70 us. On the two nominal runs a 50 ns step limit, reltol
+1e-5 and a 1e11 node shunt were tried; only the shunt carried the tt run
+through (3.35 us), and none carried the slow run, so the startup row is
+listed at the 100 us ramp.
+
+The same run took 188 CPU minutes of benches, against 120 on the
+schematic. The linearity runs doubled (53.5 against 23.0 minutes), the trim
+runs grew from 27 to 42 minutes even without the wiring capacitors in their
+DC runs, the start-up runs from 24 to 44 minutes, and one function run took
+12.1 minutes. The wiring capacitors make every transient of the core stiffer,
+and the next step is to start the transients from a capacitor-free
+start-up and the function bench at a coarser step where its error allows.
