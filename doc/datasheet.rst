@@ -110,13 +110,16 @@ whose forward Gummel data start at 0.3 V.
 4 Results
 =========
 
-All figures in this section are from the CI run of commit 97070d4 on
-2026-12-23 (``.ci/run`` on a clean clone, ``signoff run
-signoff/okaref.toml``), from the schematic with junction areas and estimated
-wire loads; no block is drawn yet. A range is the lowest to highest value
-over the mismatch samples, with their count. The startup row gives the 1 us
-and the 100 us supply ramp. Open rows stand in the pending list with their
-reasons (Design failures, entry 14).
+All figures in this section are from the CI run of commit bd3f397 on
+2026-12-24 (``.ci/run`` on a clean clone, ``signoff run
+signoff/okaref.toml``). okaref_core is the extracted layout (section 6) in
+every bench, and the other blocks are schematics with junction areas and
+estimated wire loads. A range is the lowest to highest value over the
+mismatch samples, with their count. The startup row gives the 1 us ramp at
+tt and slow and the 1 us and 100 us ramps at fast; the 100 us ramps at tt
+and slow stop in the simulator and stand in the pending list with
+startup_mismatch and the rows not built yet (Design failures, entries 24
+and 26).
 
 .. list-table::
    :header-rows: 1
@@ -129,88 +132,88 @@ reasons (Design failures, entry 14).
      - Status
    * - function_typical
      - ≤ 1 LSB
-     - 0.0068
+     - 0.0108
      - 
      - 
      - met
    * - function
      - ≤ 1 LSB
-     - 0.0068
-     - 0.0068
-     - 0.0068
+     - 0.0108
+     - 0.0159
+     - 0.0086
      - met
    * - full_scale
      - ≥ -2, ≤ 2 mV
-     - -0.967 to 0.9062 (10)
-     - -0.5299 to 1.168 (10)
-     - -0.9899 to 0.9403 (10)
+     - -1.109 to 0.9549 (10)
+     - -0.8498 to 0.568 (10)
+     - -0.9782 to 1.01 (10)
      - met
    * - full_scale_untrimmed
      - stretch mV
-     - -4.587 to 5.87 (10)
-     - -1.837 to 8.643 (10)
-     - -6.318 to 4.114 (10)
+     - -4.607 to 6.13 (10)
+     - -1.866 to 8.893 (10)
+     - -6.33 to 4.383 (10)
      - stretch, printed
    * - drift
      - ≤ 80 ppm/C
-     - 7.761 to 24.43 (10)
-     - 6.809 to 22.79 (10)
-     - 7.638 to 25.41 (10)
+     - 6.462 to 23.82 (10)
+     - 7.853 to 23.66 (10)
+     - 6.883 to 20.95 (10)
      - met
    * - supply_sensitivity
      - ≤ 1 mV
-     - 0.0354 to 0.1146 (10)
-     - 0.0363 to 0.1093 (10)
-     - 0.0379 to 0.0822 (10)
+     - 0.0098 to 0.0273 (10)
+     - 0.0055 to 0.0273 (10)
+     - 0.0072 to 0.0279 (10)
      - met
    * - supply_current
      - ≤ 1 mA
-     - 0.5895
+     - 0.6009
      - 
      - 
      - met
    * - dnl
      - ≤ 1 LSB
-     - 0.09297 to 0.4173 (30)
-     - 0.09736 to 0.4493 (30)
-     - 0.08833 to 0.3906 (30)
+     - 0.05014 to 0.4849 (30)
+     - 0.06738 to 0.4901 (30)
+     - 0.05282 to 0.4787 (30)
      - met
    * - inl
      - ≤ 3 LSB
-     - 0.06988 to 0.2443 (30)
-     - 0.07085 to 0.2601 (30)
-     - 0.06689 to 0.2401 (30)
+     - 0.03711 to 0.2626 (30)
+     - 0.04111 to 0.289 (30)
+     - 0.03524 to 0.2433 (30)
      - met
    * - dnl_stretch
      - ≤ 0.5, stretch LSB
-     - 0.09297 to 0.4173 (30)
-     - 0.09736 to 0.4493 (30)
-     - 0.08833 to 0.3906 (30)
+     - 0.05014 to 0.4849 (30)
+     - 0.06738 to 0.4901 (30)
+     - 0.05282 to 0.4787 (30)
      - stretch, printed
    * - settling
      - ≤ 80 ns
-     - 45.69
-     - 50.46
-     - 41.33
+     - 63.06
+     - 68.71
+     - 56.8
      - met
    * - loop_phase_margin
      - ≥ 60 deg
-     - 80.39
-     - 79.77
-     - 80.31
+     - 80.38
+     - 79.64
+     - 80.2
      - met
    * - startup
      - ≤ 50 us
-     - 6.331 / 3.363
-     - 5.787 / 3.262
-     - 6.409 / 3.24
-     - met
+     - 6.314 / stops
+     - 5.766 / stops
+     - 6.337 / 3.233
+     - open, listed
    * - model_full_scale
      - ≤ 1 mV
      - not built
      - not built
      - not built
-     - open
+     - open, not built
    * - sfdr
      - ≥ 60, stretch dBc
      - not built
@@ -222,64 +225,64 @@ reasons (Design failures, entry 14).
      - not built
      - not built
      - not built
-     - open
+     - open, not built
    * - logic_reset
      - ≤ 0
      - not built
      - not built
      - not built
-     - open
+     - open, not built
    * - flow_violations
      - ≤ 0
      - not built
      - not built
      - not built
-     - open
+     - open, not built
    * - flow_setup_slack
      - ≥ 0 ns
      - not built
      - not built
      - not built
-     - open
+     - open, not built
    * - flow_hold_slack
      - ≥ 0 ns
      - not built
      - not built
      - not built
-     - open
+     - open, not built
    * - startup_mismatch
      - ≤ 50 us
      - 
-     - 3.229 (1 of 5 samples; 4 stop)
+     - 3.145 to 3.327 (2 of 5 samples; 3 stop)
      - 
-     - open, not measured
+     - open, listed
    * - trim_ends
      - ≤ 0.3 mV
-     - 0.2019
+     - 0.0161
      - 
      - 
      - met
 
 The function bench runs the whole macro with its register at 10 MS/s. Its
-worst settled error is 0.0068 LSB at every corner, full scale spans 511.84,
-512.98 and 509.87 mV at tt, slow and fast, and one unit's drain moves by
-49.3, 44.5 and 63.1 mV at the 511 to 512 step.
+worst settled error is 0.0108, 0.0159 and 0.0086 LSB at tt, slow and fast,
+full scale spans 512.16, 513.27 and 510.20 mV, and the drain of the one-unit
+group moves by 98.3, 90.7 and 106.5 mV at the 511 to 512 step.
 
 .. image:: transfer.png
 
-The reference loop has a 94.5 dB loop gain at DC and crosses over at
-158 kHz at tt with 80.4 degrees of margin, both arrays on vbp.
+The reference loop has a 94.4 dB loop gain at DC and crosses over at
+157 kHz at tt with 80.4 degrees of margin, both arrays on vbp.
 
 .. image:: loop.png
 
-At tt, full scale settles to within 0.5 mV 6.33 us after the end of a 1 us
+At tt, full scale settles to within 0.5 mV 6.31 us after the end of a 1 us
 supply ramp.
 
 .. image:: startup.png
 
-DNL and INL of the slow mismatch sample with the largest DNL (sample 15 of
-the CI run of commit 97070d4), computed from its measured bit weights at the
-middle trim codes: the 511 to 512 carry sets the DNL.
+DNL and INL of the slow mismatch sample with the largest DNL (sample 5),
+computed from its measured bit weights at the middle trim codes: the 511 to
+512 carry sets the DNL.
 
 .. image:: linearity.png
 
@@ -402,12 +405,12 @@ over -40 to 85 C is smallest. It refuses a missing, repeated, non-finite or
 implausible reading and a probe that moves full scale the wrong way
 (``okaref/trim.py``). The trim_ends bench compares the fit with transistor
 full scale at the four end pairs of both trims. In the CI run of commit
-97070d4 at tt it lies within 0.202 mV of transistors at all eight end
+bd3f397 at tt it lies within 0.016 mV of transistors at all eight end
 points, 27 and 85 C.
 
 The untrimmed 27 to 85 C slope and the chosen codes of every sample are
-given below, from the same CI run. The procedure stays within codes 7 to 9
-of trim_r0 and 15 to 20 of trim_r12.
+given below, from the CI run of commit bd3f397. The procedure stays within
+codes 7 to 10 of trim_r0 and 15 to 19 of trim_r12.
 
 .. list-table::
    :header-rows: 1
@@ -417,28 +420,41 @@ of trim_r0 and 15 to 20 of trim_r12.
      - trim_r0
      - trim_r12
    * - tt
-     - -36.3 to 22.3 (10)
+     - -35.6 to 22.5 (10)
      - 7 to 9
      - 15 to 19
    * - slow
-     - -17.6 to 40.5 (10)
-     - 8 to 9
-     - 15 to 19
+     - -16.9 to 40.7 (10)
+     - 8 to 10
+     - 16 to 18
    * - fast
-     - -47.9 to 11.0 (10)
+     - -47.3 to 11.2 (10)
      - 7 to 9
-     - 16 to 20
+     - 16 to 19
+
+DNL and INL hardly move with the trim codes. A record run outside CI
+(``make linearity-ends``, 10 samples at tt on the schematic core, with an
+amplifier clamp since removed) gave the worst DNL of 0.442 to 0.471 LSB and
+the worst INL of 0.232 to 0.243 LSB over the nine pairs of trim_r0 = 0, 8,
+15 and trim_r12 = 0, 16, 31, against 0.457 and 0.238 LSB at the middle
+codes. DNL moves by at most 0.015 LSB and INL by at most 0.006 LSB.
 
 8 Benches
 =========
 
-The benches below are run by ``signoff run signoff/okaref.toml``.
+The benches below are run by ``signoff run signoff/okaref.toml``, with the
+extracted okaref_core in every one, and ``signoff run
+signoff/okaref_core.toml`` runs the core's DRC, LVS, extraction, its group
+currents at tt, slow and fast and its layout fault.
 
-The CPU minutes below are from the same CI run, as printed by
+The CPU minutes below are from the CI run of commit bd3f397, as printed by
 ``python3 scripts/cputime.py build/signoff/okaref/spec``: each ngspice run is
 one thread and ran with at most 8 runs on the 8 cores. The whole ``.ci/run``
-took 24.7 minutes on 8 cores and 119 CPU minutes. On a 2-core machine that
-is about 119 / 2 plus the longest run (9.3 minutes), near 70 minutes.
+took 43.8 minutes on 8 cores. The benches took 192.7 CPU minutes, the
+function fault 12.0 and the core's checks 6.7, 211 in all, over the 180
+that CI allows and the 140 planned for this stage, so the CI time stands in
+the pending list (Design failures, entry 26). On a 2-core machine that is
+about 211 / 2 plus the longest run (12.0 minutes), near 118 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -449,53 +465,62 @@ is about 119 / 2 plus the longest run (9.3 minutes), near 70 minutes.
      - CPU min, total
      - median / max a run
    * - function
-     - whole macro with register, reset, carries, 33-code ramp and full-scale
-       steps at 10 MS/s; KLU solver
+     - whole macro with register, supply-ramp start, carries, 33-code ramp
+       and full-scale steps at 10 MS/s; KLU solver
      - 3
-     - 27.1
-     - 9.0 / 9.3
+     - 33.2
+     - 11.0 / 11.5
    * - trim
      - start-up, one run for the six readings at 27 and 85 C, procedure, one
        run for the VDD and temperature sweeps of the chosen codes and the
-       repeated first reading, 10 samples a corner
+       repeated first reading, 10 samples a corner, without the core's wiring
+       capacitors
      - 30
-     - 27.3
-     - 0.9 / 1.1
+     - 39.4
+     - 1.28 / 1.91
    * - trim_ends
      - start-up, readings and the four end pairs at 27 and 85 C in one run, tt
      - 1
-     - 0.7
-     - 0.7
+     - 1.1
+     - 1.1
    * - linearity
      - start-up from a 10 ns supply ramp to 12 us, then 17 codes held 250 ns
        each, 30 samples a corner
      - 90
-     - 23.0
-     - 0.25 / 0.34
+     - 60.2
+     - 0.67 / 0.80
    * - settling
-     - code 0 to 1023 and back, 400 ns a step
+     - supply-ramp start, code 0 to 1023 and back, 400 ns a step
      - 3
-     - 5.0
-     - 1.6 / 1.9
+     - 5.9
+     - 1.97 / 1.99
    * - current
-     - supply current over full-scale steps at 10 MS/s
+     - supply-ramp start, supply current over full-scale steps at 10 MS/s
      - 1
-     - 3.1
-     - 3.1
+     - 2.7
+     - 2.7
    * - loop
      - AC loop gain by double injection
      - 3
-     - 2.1
-     - 0.35 / 1.4
+     - 4.1
+     - 0.55 / 3.04
    * - startup
      - 1 and 100 us supply ramps, and 5 samples at slow
      - 11
-     - 23.6
-     - 1.7 / 5.3
+     - 46.0
+     - 2.83 / 9.34
    * - fault swapped_msb_lines
      - function at tt on the patched copy
      - 1
-     - 7.4
-     - 7.4
+     - 12.0
+     - 12.0
+   * - okaref_core checks
+     - DRC, LVS and extraction, core_groups at tt, slow and fast, and the
+       LVS of the unit_select_neighbour fault
+     - 3
+     - 6.7
+     - 2.0 / 2.0
 
-The benches take 111.9 CPU minutes and the fault 7.4 more.
+The core's row group_error reads 0.0004, 0.0001 and 0.0015 % at tt, slow
+and fast (at most 1 %), its drawn area is 50,220 um2, and the layout fault
+is caught by LVS.

@@ -246,9 +246,11 @@ following table lists each failing case in the same form.
      - The CPU split could not hold with the supply-ramp starts and the
        extracted core.
      - serious
-     - The CPU time of every bench, the layout checks and the faults is
-       measured on the CI run and given in the datasheet.
-     - scripts/cputime.py on the CI run
+     - Not met. With the extracted core the benches took 188 CPU minutes
+       before the faults and the core's checks, and one function run
+       12.1 minutes, so the CI time stands in the pending list (Design
+       failures, entry 26).
+     - scripts/cputime.py on the CI run, in the datasheet
    * - P5
      - A layout fault in okaref.toml cannot be caught, since that
        configuration has no LVS.

@@ -419,7 +419,8 @@ through (3.35 us), and none carried the slow run, so the startup row is
 listed at the 100 us ramp.
 
 The same run took 188 CPU minutes of benches, against 120 on the
-schematic. The linearity runs doubled (53.5 against 23.0 minutes), the trim
+schematic, and the CI run of bd3f397 took 192.7, with 12.0 more for the
+function fault and 6.7 for the core's checks. The linearity runs doubled (53.5 against 23.0 minutes), the trim
 runs grew from 27 to 42 minutes even without the wiring capacitors in their
 DC runs, the start-up runs from 24 to 44 minutes, and one function run took
 12.1 minutes. The wiring capacitors make every transient of the core stiffer,

@@ -28,9 +28,10 @@ def plot_transfer(source, target):
     settled = measure.settled_samples(time, waves["outp"], edges, function.SETTLE_S)
     figures = function.evaluate(source)
 
+    clocked = time >= stimulus.CLOCK_START_S
     figure, (wave, transfer) = plt.subplots(1, 2, figsize=(10, 3.6))
-    wave.plot(time * 1e6, waves["outp"] * 1e3, label="outp")
-    wave.plot(time * 1e6, waves["outn"] * 1e3, label="outn")
+    wave.plot(time[clocked] * 1e6, waves["outp"][clocked] * 1e3, label="outp")
+    wave.plot(time[clocked] * 1e6, waves["outn"][clocked] * 1e3, label="outn")
     style(wave, "time (us)", "output (mV)")
     wave.legend(loc="upper right")
 

@@ -24,42 +24,43 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The table below gives each row of the specification as measured so far. Every
-figure is from the schematic with junction areas and estimated wire loads,
-since no block is drawn yet, and names the run that made it. Rows that are
-not met or not built stand in [signoff/pending](signoff/pending).
+The table below gives each row of the specification as measured so far.
+okaref_core is drawn and every bench simulates its extracted netlist; the
+other blocks are schematics with junction areas and estimated wire loads.
+Rows that are not met or not built stand in
+[signoff/pending](signoff/pending).
 
-All figures are from the CI run of commit 97070d4 on 2026-12-23
-(`.ci/run` on a clean clone, `signoff run signoff/okaref.toml`, verdict
-SIGNOFF OPEN), as printed by `python3 scripts/results.py build/signoff/okaref`.
-A range gives the lowest and highest value over the mismatch samples, with
-their count; the startup row gives the 1 us and the 100 us ramp. Nothing here
-is from a drawn or extracted layout.
+All figures are from the CI run of commit bd3f397 on 2026-12-24 (`.ci/run`
+on a clean clone, `signoff run signoff/okaref.toml`, verdict SIGNOFF OPEN),
+as printed by `python3 scripts/results.py build/signoff/okaref`. A range
+gives the lowest and highest value over the mismatch samples, with their
+count; the startup row gives the 1 us and the 100 us ramp, and the 100 us
+ramps at tt and slow stop in the simulator.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typical | ≤ 1 LSB | 0.0068 |  |  | met |
-| function | ≤ 1 LSB | 0.0068 | 0.0068 | 0.0068 | met |
-| full_scale | ≥ -2, ≤ 2 mV | -0.967 to 0.9062 (10) | -0.5299 to 1.168 (10) | -0.9899 to 0.9403 (10) | met |
-| full_scale_untrimmed | stretch mV | -4.587 to 5.87 (10) | -1.837 to 8.643 (10) | -6.318 to 4.114 (10) | stretch, printed |
-| drift | ≤ 80 ppm/C | 7.761 to 24.43 (10) | 6.809 to 22.79 (10) | 7.638 to 25.41 (10) | met |
-| supply_sensitivity | ≤ 1 mV | 0.0354 to 0.1146 (10) | 0.0363 to 0.1093 (10) | 0.0379 to 0.0822 (10) | met |
-| supply_current | ≤ 1 mA | 0.5895 |  |  | met |
-| dnl | ≤ 1 LSB | 0.09297 to 0.4173 (30) | 0.09736 to 0.4493 (30) | 0.08833 to 0.3906 (30) | met |
-| inl | ≤ 3 LSB | 0.06988 to 0.2443 (30) | 0.07085 to 0.2601 (30) | 0.06689 to 0.2401 (30) | met |
-| dnl_stretch | ≤ 0.5, stretch LSB | 0.09297 to 0.4173 (30) | 0.09736 to 0.4493 (30) | 0.08833 to 0.3906 (30) | stretch, printed |
-| settling | ≤ 80 ns | 45.69 | 50.46 | 41.33 | met |
-| loop_phase_margin | ≥ 60 deg | 80.39 | 79.77 | 80.31 | met |
-| startup | ≤ 50 us | 6.331 / 3.363 | 5.787 / 3.262 | 6.409 / 3.24 | met |
-| model_full_scale | ≤ 1 mV | not built | not built | not built | open |
+| function_typical | ≤ 1 LSB | 0.0108 |  |  | met |
+| function | ≤ 1 LSB | 0.0108 | 0.0159 | 0.0086 | met |
+| full_scale | ≥ -2, ≤ 2 mV | -1.109 to 0.9549 (10) | -0.8498 to 0.568 (10) | -0.9782 to 1.01 (10) | met |
+| full_scale_untrimmed | stretch mV | -4.607 to 6.13 (10) | -1.866 to 8.893 (10) | -6.33 to 4.383 (10) | stretch, printed |
+| drift | ≤ 80 ppm/C | 6.462 to 23.82 (10) | 7.853 to 23.66 (10) | 6.883 to 20.95 (10) | met |
+| supply_sensitivity | ≤ 1 mV | 0.0098 to 0.0273 (10) | 0.0055 to 0.0273 (10) | 0.0072 to 0.0279 (10) | met |
+| supply_current | ≤ 1 mA | 0.6009 |  |  | met |
+| dnl | ≤ 1 LSB | 0.05014 to 0.4849 (30) | 0.06738 to 0.4901 (30) | 0.05282 to 0.4787 (30) | met |
+| inl | ≤ 3 LSB | 0.03711 to 0.2626 (30) | 0.04111 to 0.289 (30) | 0.03524 to 0.2433 (30) | met |
+| dnl_stretch | ≤ 0.5, stretch LSB | 0.05014 to 0.4849 (30) | 0.06738 to 0.4901 (30) | 0.05282 to 0.4787 (30) | stretch, printed |
+| settling | ≤ 80 ns | 63.06 | 68.71 | 56.8 | met |
+| loop_phase_margin | ≥ 60 deg | 80.38 | 79.64 | 80.2 | met |
+| startup | ≤ 50 us | 6.314 / stops | 5.766 / stops | 6.337 / 3.233 | open, listed |
+| model_full_scale | ≤ 1 mV | not built | not built | not built | open, not built |
 | sfdr | ≥ 60, stretch dBc | not built | not built | not built | stretch, not built |
-| logic_bench | ≤ 0 | not built | not built | not built | open |
-| logic_reset | ≤ 0 | not built | not built | not built | open |
-| flow_violations | ≤ 0 | not built | not built | not built | open |
-| flow_setup_slack | ≥ 0 ns | not built | not built | not built | open |
-| flow_hold_slack | ≥ 0 ns | not built | not built | not built | open |
-| startup_mismatch | ≤ 50 us |  | 3.229 (1 of 5 samples; 4 stop) |  | open, not measured |
-| trim_ends | ≤ 0.3 mV | 0.2019 |  |  | met |
+| logic_bench | ≤ 0 | not built | not built | not built | open, not built |
+| logic_reset | ≤ 0 | not built | not built | not built | open, not built |
+| flow_violations | ≤ 0 | not built | not built | not built | open, not built |
+| flow_setup_slack | ≥ 0 ns | not built | not built | not built | open, not built |
+| flow_hold_slack | ≥ 0 ns | not built | not built | not built | open, not built |
+| startup_mismatch | ≤ 50 us |  | 3.145 to 3.327 (2 of 5 samples; 3 stop) |  | open, listed |
+| trim_ends | ≤ 0.3 mV | 0.0161 |  |  | met |
 
 ## Running it
 
