@@ -18,26 +18,7 @@ set num_threads=1
 option klu reltol=1e-3 gmin=1e-10 trtol=50
 save v(outp) v(outn)
 
-stop when time > $&knee_start
-run
-if time[length(time) - 1] < knee_start
-  quit 1
-end
-option reltol=1e-4 trtol=7
-delete all
-
-stop when time > $&knee_end
-resume
-if time[length(time) - 1] < knee_end
-  quit 1
-end
-option gmin=1e-12
-delete all
-
-resume
-if time[length(time) - 1] < run_end - 1p
-  quit 1
-end
+.include $ROOT/benches/clocked.inc
 wrdata settling.txt v(outp) v(outn)
 .endc
 .end
