@@ -19,6 +19,14 @@ end
 option gmin=1e-12
 delete all
 
+stop when time > $&clock_start
+resume
+if time[length(time) - 1] < clock_start
+  quit 1
+end
+option trtol=$&clock_trtol
+delete all
+
 resume
 if time[length(time) - 1] < run_end - 1p
   quit 1

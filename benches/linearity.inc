@@ -12,70 +12,69 @@
 .include $ROOT/build/stimulus/linearity.cir
 
 * ----------------------------------------------------------------------------
-* Run: start-up, then the held codes
+* Run: start-up, settling, then the held codes
 * ----------------------------------------------------------------------------
 * The run starts with the trim start's reltol and gmin, on KLU, with trtol
 * raised to 50 (200 stopped a sample at slow during the ramp). While the
 * reference turns on (linearity_knee_start to linearity_knee_end), reltol is
-* 1e-4 and trtol the default 7: with reltol 1e-3 there, 8 of 30 samples at
-* slow stopped at Q1 with a time step too small 0.26 us into the run, and
-* with trtol 50 there 2 of the same 8 still stopped. The window opens at
-* 20 ns, because at trim_r12 = 0 the open 300 um bypass switches move the
-* knee as early as 57 ns in some samples, and closes at 2 us, because slow
-* sample 26 of the extracted core stopped at Q1 1.69 us into the run with
-* reltol 1e-3. Past the knee the reference only
-* settles and the codes only have to settle, so trtol is 200, except in the
-* last 70 ns of each hold, where reltol 1e-4 and trtol 7 return. With
-* reltol 1e-3 there, Newton leaves the output of the extracted core about
-* 0.06 mV loose and the post saw the held codes move by 0.12 LSB (Design
-* failures, entry 22). An option set after run reaches the resumed
-* transient. The run quits if a part stopped early, because a resume after
-* an aborted run starts again from time 0.
+* 1e-4 and trtol 35. With reltol 1e-3 there, 8 of 30 samples at slow
+* stopped at Q1 with a time step too small 0.26 us into the run. With trtol
+* 200 slow sample 1 stopped at 0.28 us, and with trtol 70 the trim-end run
+* at trim_r0 = 8, trim_r12 = 31 (sample 2) stopped at 58 ns. The window
+* opens at 20 ns, because at trim_r12 = 0 the open 300 um bypass switches
+* move the knee as early as 57 ns in some samples.
+*
+* From the knee on, reltol stays at 1e-4, so Newton stays tight, while
+* trtol 2000 gives about the step control of reltol 1e-3 with trtol 200.
+* Slow sample 26 had stopped at Q1 1.69 us into the run with reltol 1e-3
+* (entry 26).
+*
+* The .tran line has no maximum step, so ngspice limits the step to its
+* print step of 25 ns unless the variable nostepsizelimit is set, and it
+* reads that variable again at every resume. The start runs with it set,
+* and it is cleared 0.5 us before the first code. Over the holds trtol is
+* 20000, so the code edges (breakpoints) and the 25 ns limit set the step.
+* With steps that grew to about 100 ns, Newton-tight runs still moved the
+* held codes by 0.12 LSB over the post's read window, because a ringing
+* tail of the output decayed too slowly in the integration.
+*
+* An option set after run reaches the resumed transient. A part that stops
+* early quits, because a resume after an aborted run starts again from
+* time 0.
 .control
 set num_threads=1
+set nostepsizelimit
 option klu reltol=1e-3 gmin=1e-10 trtol=50
 save v(outp) v(outn)
 
 stop when time > $&linearity_knee_start
 run
-let reached = time[length(time) - 1]
-if reached < linearity_knee_start
+if time[length(time) - 1] < linearity_knee_start
   quit 1
 end
-option reltol=1e-4 trtol=7
+option reltol=1e-4 trtol=35
 delete all
 
 stop when time > $&linearity_knee_end
 resume
-let reached = time[length(time) - 1]
-if reached < linearity_knee_end
+if time[length(time) - 1] < linearity_knee_end
   quit 1
 end
+option trtol=2000
 delete all
 
-let hold = 0
-while hold < linearity_holds
-  let read_start = linearity_start + (hold + 1) * linearity_hold - 70n
-  let read_end = linearity_start + (hold + 1) * linearity_hold
-  option reltol=1e-3 trtol=200
-  stop when time > $&read_start
-  resume
-  delete all
-  if time[length(time) - 1] < read_start
-    quit 1
-  end
-  option reltol=1e-4 trtol=7
-  if hold < linearity_holds - 1
-    stop when time > $&read_end
-    resume
-    delete all
-  else
-    resume
-  end
-  if time[length(time) - 1] < read_end - 1p
-    quit 1
-  end
-  let hold = hold + 1
+stop when time > $&linearity_paced
+resume
+if time[length(time) - 1] < linearity_paced
+  quit 1
+end
+unset nostepsizelimit
+option trtol=20000
+delete all
+
+resume
+if time[length(time) - 1] < linearity_end - 1p
+  quit 1
 end
 wrdata linearity.txt v(outp) v(outn)
 .endc

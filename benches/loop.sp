@@ -46,6 +46,10 @@ XI      vdd  vbpi  aoi  outpi  outni  opened
 * under 2 uV. The DC benches ramp from 0 V instead, where the shunt slows them.
 .option rshunt=1e12
 
+* With the extracted core at tt, the Sparse solver fell through gmin and source
+* stepping into a transient operating point; KLU converges directly.
+.option klu
+
 * operating-point guesses; without them Newton wanders into gmin stepping
 .nodeset v(vbpv)={vdd-2.24} v(aov)={vdd-2.24} v(xv.vbc)={vdd-2.85} v(xv.va)=0.675 v(xv.vb)=0.675
 .nodeset v(vbpi)={vdd-2.24} v(aoi)={vdd-2.24} v(xi.vbc)={vdd-2.85} v(xi.va)=0.675 v(xi.vb)=0.675

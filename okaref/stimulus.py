@@ -28,6 +28,14 @@ CLOCK_START_S = 12e-6
 # error moved from 0.0067 to 0.0107 LSB. 10 ns gave 0.0071 LSB.
 MAX_STEP_S = 10e-9
 
+# Once the clock runs, the function and current benches take trtol = 70,
+# which loosens the step control tenfold while Newton keeps reltol = 1e-4.
+# At tt the function bench then read 0.0234 LSB against 0.0108 (the largest
+# move, 0.023 LSB, at the 511 to 512 carry) in 6.6 minutes against 11.0,
+# and the current bench 0.6009 mA in 1.7 minutes against 2.7. The settling
+# bench keeps the default, since it reads a 0.25 mV band through the edge.
+CLOCK_TRTOL = {"function": 70, "settling": 7, "current": 70}
+
 RAMP_START = 496
 
 # every carry 2^k - 1 to 2^k, full-scale steps, and a 33-code ramp through 511 to 512
@@ -75,12 +83,13 @@ def ramped(points):
     return [(0.0, 0), (RAMP_S, points[0][1])] + points[1:]
 
 
-def sources(codes, hold=1):
+def sources(codes, hold=1, trtol=7):
     """Supplies, clock, reset, code lines and run of a clocked bench.
 
     The register is held in reset through the start-up, so no idle clock
-    cycles precede the first load. The knee of the start-up and the end
-    of the run go to the deck as .csparam values.
+    cycles precede the first load. The knee of the start-up, the clock's
+    start, the trtol of the clocked part and the end of the run go to the
+    deck as .csparam values.
     """
     loads = schedule(codes, hold)
     stop = loads[-1][0] + hold * PERIOD_S
@@ -111,16 +120,26 @@ def sources(codes, hold=1):
 
     lines += [f".csparam knee_start = {KNEE_S[0]:g}",
               f".csparam knee_end = {KNEE_S[1]:g}",
+              f".csparam clock_start = {CLOCK_START_S:g}",
+              f".csparam clock_trtol = {trtol:g}",
               f".csparam run_end = {stop:g}"]
     lines.append(f".tran 1n {stop * 1e9:.1f}n 0 {MAX_STEP_S * 1e9:g}n uic")
     return "\n".join(lines) + "\n"
 
 
 LINEARITY_RAMP_S = 10e-9
-LINEARITY_KNEE_S = (20e-9, 2e-6)
+LINEARITY_KNEE_S = (20e-9, 0.35e-6)
+LINEARITY_PACED_S = 11.5e-6
 LINEARITY_START_S = 12e-6
 LINEARITY_HOLD_S = 250e-9
-LINEARITY_STEP_S = 200e-9
+
+# Edges of 10 and 20 ns took up to twice the Newton iterations at slow, and
+# 20 ns stopped a fast sample at Q1 inside the holds.
+LINEARITY_EDGE_S = 5e-9
+
+# Step limit over the holds. At 35 ns the held codes still moved by up to
+# 0.007 LSB over the read window, at 25 ns by at most 0.0015 LSB.
+LINEARITY_STEP_S = 25e-9
 
 
 def held_sources(codes):
@@ -131,26 +150,38 @@ def held_sources(codes):
     until LINEARITY_START_S. Code k of the list is then held from
     LINEARITY_START_S + k * LINEARITY_HOLD_S, and every hold ends in a DC
     state (the settling row allows 80 ns to 0.25 mV). The bits move with
-    EDGE_S edges through SOURCE_OHMS, so the switching inverters pass their
-    thresholds in the transient, where Newton follows them. The knee times
-    go to the deck as .csparam values, at which its run changes the solver
-    options.
+    LINEARITY_EDGE_S edges through SOURCE_OHMS, so the switching inverters
+    pass their thresholds in the transient, where Newton follows them, and
+    every edge is a breakpoint. The phase times go to the deck as .csparam
+    values, at which its run changes the solver options.
+
+    The .tran line gives LINEARITY_STEP_S as its print step and no maximum
+    step. ngspice then limits the step to the print step, unless the
+    variable nostepsizelimit is set, and the deck clears that variable at
+    LINEARITY_PACED_S.
     """
     lines = [f"VDD    vdd    0  PWL(0 0 {LINEARITY_RAMP_S * 1e9:g}n {{vdd}})"]
     for bit in range(10):
-        changes = [(0.0, 1)] + [(LINEARITY_START_S + k * LINEARITY_HOLD_S, (code >> bit) & 1)
-                                for k, code in enumerate(codes)]
-        points = [(0.0, 0)] + [(LINEARITY_RAMP_S, 1)] + level_points(changes, 1, 0)[1:]
+        points = [(0.0, 0), (LINEARITY_RAMP_S, 1)]
+        state = 1
+        for k, code in enumerate(codes):
+            level = (code >> bit) & 1
+            if level != state:
+                edge = LINEARITY_START_S + k * LINEARITY_HOLD_S
+                points += [(edge, state), (edge + LINEARITY_EDGE_S, level)]
+                state = level
         line = f"lo{bit}" if bit < 5 else f"hi{bit - 5}"
         lines += [f"VB{bit}    b{bit}_s  0  {pwl([(t, f'{{vdd*{v}}}') for t, v in points])}",
                   f"RB{bit}    b{bit}_s  {line}  {SOURCE_OHMS}"]
     stop = LINEARITY_START_S + len(codes) * LINEARITY_HOLD_S
     lines += [f".csparam linearity_knee_start = {LINEARITY_KNEE_S[0]:g}",
               f".csparam linearity_knee_end = {LINEARITY_KNEE_S[1]:g}",
+              f".csparam linearity_paced = {LINEARITY_PACED_S:g}",
               f".csparam linearity_start = {LINEARITY_START_S:g}",
               f".csparam linearity_hold = {LINEARITY_HOLD_S:g}",
-              f".csparam linearity_holds = {len(codes)}"]
-    lines.append(f".tran 100n {stop * 1e9:.1f}n 0 {LINEARITY_STEP_S * 1e9:.0f}n uic")
+              f".csparam linearity_holds = {len(codes)}",
+              f".csparam linearity_end = {stop:g}"]
+    lines.append(f".tran {LINEARITY_STEP_S * 1e9:g}n {stop * 1e9:.1f}n 0 uic")
     return "\n".join(lines) + "\n"
 
 
@@ -168,7 +199,7 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     for name, (codes, hold) in BENCHES.items():
         header = f"* {name}.cir: generated by okaref/stimulus.py, do not edit\n"
-        (folder / f"{name}.cir").write_text(header + sources(codes, hold))
+        (folder / f"{name}.cir").write_text(header + sources(codes, hold, CLOCK_TRTOL[name]))
     header = "* linearity.cir: generated by okaref/stimulus.py, do not edit\n"
     (folder / "linearity.cir").write_text(header + held_sources(LINEARITY_CODES))
 

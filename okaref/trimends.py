@@ -10,8 +10,8 @@ the four end pairs of trim_r0 and trim_r12, and each full scale is compared
 with the fit's prediction at both temperatures. The procedure accepts a pair
 predicted within 1.2 mV of 511.5 mV, and 0.5 mV goes to the supply, so the
 fit must hold to 0.3 mV for an accepted pair to stay within the 2 mV limit.
-All settings are one run, which ends with the first reading again after its
-last reset.
+All settings are one ngspice process, which ends with the first reading
+again.
 """
 
 import os
@@ -31,18 +31,20 @@ def main():
 
     guesses = trimbench.start(folder, header, netlist)
 
-    settings = trimbench.TESTER_SETTINGS + ENDS + [trim.MIDDLE]
-    values = trimbench.readings(folder, "readings", header, netlist, settings, guesses)
-    tester = len(trimbench.TESTER_SETTINGS)
-    if not trimbench.repeats(values[0], values[-1]):
-        raise trimbench.BenchError("the last reading does not repeat the first, so the mismatch moved")
+    with trimbench.Simulator(folder / "dc", header, netlist, guesses) as sim:
+        taken = trimbench.tester_readings_of(sim)
+        values = [taken[setting] for setting in trimbench.TESTER_SETTINGS]
+        measured = [trimbench.reading(sim, pair) for pair in ENDS]
+        again = trimbench.reading(sim, trim.MIDDLE)
+    if not trimbench.repeats(values[0], again):
+        raise trimbench.BenchError(f"the middle codes read {again} at the end against {values[0]} at first")
 
-    table = trim.check(trimbench.tester_readings(values[:tester]))
+    table = trim.check(trimbench.tester_readings(values))
     fits = {temp: trim.fit(table, temp) for temp in (trim.COLD_C, trim.HOT_C)}
 
     worst = 0.0
-    for (r0_code, r12_code), measured in zip(ENDS, values[tester:-1]):
-        for temp, value in zip((trim.COLD_C, trim.HOT_C), measured):
+    for (r0_code, r12_code), pair in zip(ENDS, measured):
+        for temp, value in zip((trim.COLD_C, trim.HOT_C), pair):
             error = value - trim.predict(fits[temp], r0_code, r12_code)
             label = f"end_{r0_code}_{r12_code}_{int(temp)}c"
             print(f"{label}_full_scale_mv = {value:.4f}")

@@ -176,6 +176,20 @@ def test_stimulus_ramps_supplies_and_lines():
     assert level_at(bits, stimulus.RAMP_S) == 1
 
 
+def csparams(text):
+    return {line.split()[1]: float(line.split()[3]) for line in text.splitlines()
+            if line.startswith(".csparam")}
+
+
+def test_stimulus_loosens_steps_only_after_clock_start(tmp_path):
+    stimulus.main(["stimulus", str(tmp_path)])
+    trtols = {name: csparams((tmp_path / f"{name}.cir").read_text())["clock_trtol"]
+              for name in ("function", "settling", "current")}
+    assert trtols == {"function": 70, "settling": 7, "current": 70}
+    values = csparams((tmp_path / "function.cir").read_text())
+    assert values["knee_end"] < values["clock_start"] == stimulus.CLOCK_START_S < values["run_end"]
+
+
 # ----------------------------------------------------------------------------
 # linearity
 # ----------------------------------------------------------------------------
