@@ -110,7 +110,7 @@ whose forward Gummel data start at 0.3 V.
 4 Results
 =========
 
-All figures in this section are from the CI run of commit bd3f397 on
+All figures in this section are from the CI run of commit 80bff81 on
 2026-12-24 (``.ci/run`` on a clean clone, ``signoff run
 signoff/okaref.toml``). okaref_core is the extracted layout (section 6) in
 every bench, and the other blocks are schematics with junction areas and
@@ -118,8 +118,8 @@ estimated wire loads. A range is the lowest to highest value over the
 mismatch samples, with their count. The startup row gives the 1 us ramp at
 tt and slow and the 1 us and 100 us ramps at fast; the 100 us ramps at tt
 and slow stop in the simulator and stand in the pending list with
-startup_mismatch and the rows not built yet (Design failures, entries 24
-and 26).
+startup_mismatch and the rows not built yet (Design failures, entries 24,
+26 and 27).
 
 .. list-table::
    :header-rows: 1
@@ -132,15 +132,15 @@ and 26).
      - Status
    * - function_typical
      - ≤ 1 LSB
-     - 0.0108
+     - 0.0234
      - 
      - 
      - met
    * - function
      - ≤ 1 LSB
-     - 0.0108
-     - 0.0159
-     - 0.0086
+     - 0.0234
+     - 0.024
+     - 0.019
      - met
    * - full_scale
      - ≥ -2, ≤ 2 mV
@@ -156,9 +156,9 @@ and 26).
      - stretch, printed
    * - drift
      - ≤ 80 ppm/C
-     - 6.462 to 23.82 (10)
-     - 7.853 to 23.66 (10)
-     - 6.883 to 20.95 (10)
+     - 6.432 to 23.82 (10)
+     - 7.863 to 23.67 (10)
+     - 6.862 to 20.95 (10)
      - met
    * - supply_sensitivity
      - ≤ 1 mV
@@ -174,21 +174,21 @@ and 26).
      - met
    * - dnl
      - ≤ 1 LSB
-     - 0.05014 to 0.4849 (30)
-     - 0.06738 to 0.4901 (30)
-     - 0.05282 to 0.4787 (30)
+     - 0.0509 to 0.4858 (30)
+     - 0.06658 to 0.4909 (30)
+     - 0.05336 to 0.4797 (30)
      - met
    * - inl
      - ≤ 3 LSB
-     - 0.03711 to 0.2626 (30)
-     - 0.04111 to 0.289 (30)
-     - 0.03524 to 0.2433 (30)
+     - 0.03727 to 0.262 (30)
+     - 0.04115 to 0.2881 (30)
+     - 0.03527 to 0.2428 (30)
      - met
    * - dnl_stretch
      - ≤ 0.5, stretch LSB
-     - 0.05014 to 0.4849 (30)
-     - 0.06738 to 0.4901 (30)
-     - 0.05282 to 0.4787 (30)
+     - 0.0509 to 0.4858 (30)
+     - 0.06658 to 0.4909 (30)
+     - 0.05336 to 0.4797 (30)
      - stretch, printed
    * - settling
      - ≤ 80 ns
@@ -198,7 +198,7 @@ and 26).
      - met
    * - loop_phase_margin
      - ≥ 60 deg
-     - 80.38
+     - 80.27
      - 79.64
      - 80.2
      - met
@@ -264,14 +264,16 @@ and 26).
      - met
 
 The function bench runs the whole macro with its register at 10 MS/s. Its
-worst settled error is 0.0108, 0.0159 and 0.0086 LSB at tt, slow and fast,
-full scale spans 512.16, 513.27 and 510.20 mV, and the drain of the one-unit
-group moves by 98.3, 90.7 and 106.5 mV at the 511 to 512 step.
+worst settled error is 0.0234, 0.0240 and 0.0190 LSB at tt, slow and fast,
+full scale spans 512.16, 513.28 and 510.19 mV, and the drain of the one-unit
+group moves by 97.2, 88.5 and 106.0 mV at the 511 to 512 step. The bench
+reads each code with a step control ten times looser than its start-up,
+which moved the worst code by 0.023 LSB at tt (Design failures, entry 27).
 
 .. image:: transfer.png
 
-The reference loop has a 94.4 dB loop gain at DC and crosses over at
-157 kHz at tt with 80.4 degrees of margin, both arrays on vbp.
+The reference loop has a 94.5 dB loop gain at DC and crosses over at
+158 kHz at tt with 80.3 degrees of margin, both arrays on vbp.
 
 .. image:: loop.png
 
@@ -405,11 +407,11 @@ over -40 to 85 C is smallest. It refuses a missing, repeated, non-finite or
 implausible reading and a probe that moves full scale the wrong way
 (``okaref/trim.py``). The trim_ends bench compares the fit with transistor
 full scale at the four end pairs of both trims. In the CI run of commit
-bd3f397 at tt it lies within 0.016 mV of transistors at all eight end
+80bff81 at tt it lies within 0.016 mV of transistors at all eight end
 points, 27 and 85 C.
 
 The untrimmed 27 to 85 C slope and the chosen codes of every sample are
-given below, from the CI run of commit bd3f397. The procedure stays within
+given below, from the CI run of commit 80bff81. The procedure stays within
 codes 7 to 10 of trim_r0 and 15 to 19 of trim_r12.
 
 .. list-table::
@@ -433,11 +435,12 @@ codes 7 to 10 of trim_r0 and 15 to 19 of trim_r12.
      - 16 to 19
 
 DNL and INL hardly move with the trim codes. A record run outside CI
-(``make linearity-ends``, 10 samples at tt on the schematic core, with an
-amplifier clamp since removed) gave the worst DNL of 0.442 to 0.471 LSB and
-the worst INL of 0.232 to 0.243 LSB over the nine pairs of trim_r0 = 0, 8,
-15 and trim_r12 = 0, 16, 31, against 0.457 and 0.238 LSB at the middle
-codes. DNL moves by at most 0.015 LSB and INL by at most 0.006 LSB.
+(``make linearity-ends JOBS=8`` on commit 80bff81, 10 samples at tt with the
+extracted core, 27.1 CPU minutes) gave the worst DNL of 0.482 to 0.489 LSB
+and the worst INL of 0.250 to 0.272 LSB over the nine pairs of
+trim_r0 = 0, 8, 15 and trim_r12 = 0, 16, 31, against 0.486 and 0.262 LSB at
+the middle codes. In any one sample DNL moves by at most 0.019 LSB and INL
+by at most 0.012 LSB.
 
 8 Benches
 =========
@@ -447,14 +450,16 @@ extracted okaref_core in every one, and ``signoff run
 signoff/okaref_core.toml`` runs the core's DRC, LVS, extraction, its group
 currents at tt, slow and fast and its layout fault.
 
-The CPU minutes below are from the CI run of commit bd3f397, as printed by
-``python3 scripts/cputime.py build/signoff/okaref/spec``: each ngspice run is
-one thread and ran with at most 8 runs on the 8 cores. The whole ``.ci/run``
-took 43.8 minutes on 8 cores. The benches took 192.7 CPU minutes, the
-function fault 12.0 and the core's checks 6.7, 211 in all, over the 180
-that CI allows and the 140 planned for this stage, so the CI time stands in
-the pending list (Design failures, entry 26). On a 2-core machine that is
-about 211 / 2 plus the longest run (12.0 minutes), near 118 minutes.
+The CPU minutes below are from the CI run of commit 80bff81, as printed by
+``python3 scripts/cputime.py`` on the run's spec and fault folders: each
+ngspice run is one thread and ran with at most 8 runs on the 8 cores. The
+whole ``.ci/run`` took 24.8 minutes on 8 cores. The benches took
+106.7 CPU minutes, the function fault 5.0 and the core's checks 4.3,
+116.0 in all, against the 140 planned for this stage and the 180 that CI
+allows. The longest run took 8.0 minutes (a start-up mismatch sample at
+slow), so a 2-core machine needs about 116 / 2 + 8, near 66 minutes, against
+CI's 120. Design failures, entry 27, gives what was changed to get there
+from 211 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -466,61 +471,62 @@ about 211 / 2 plus the longest run (12.0 minutes), near 118 minutes.
      - median / max a run
    * - function
      - whole macro with register, supply-ramp start, carries, 33-code ramp
-       and full-scale steps at 10 MS/s; KLU solver
+       and full-scale steps at 10 MS/s; KLU solver, trtol 70 once the clock
+       runs
      - 3
-     - 33.2
-     - 11.0 / 11.5
+     - 16.4
+     - 5.64 / 6.03
    * - trim
-     - start-up, one run for the six readings at 27 and 85 C, procedure, one
-       run for the VDD and temperature sweeps of the chosen codes and the
-       repeated first reading, 10 samples a corner, without the core's wiring
-       capacitors
+     - start-up, then one ngspice process for the six readings at 27 and
+       85 C, the procedure's codes, the VDD sweep, one drift sweep a supply
+       and the repeated first reading, 10 samples a corner, without the
+       core's wiring capacitors
      - 30
-     - 39.4
-     - 1.28 / 1.91
+     - 16.3
+     - 0.52 / 0.89
    * - trim_ends
-     - start-up, readings and the four end pairs at 27 and 85 C in one run, tt
+     - start-up, readings and the four end pairs at 27 and 85 C, tt
      - 1
-     - 1.1
-     - 1.1
+     - 0.5
+     - 0.50
    * - linearity
      - start-up from a 10 ns supply ramp to 12 us, then 17 codes held 250 ns
-       each, 30 samples a corner
+       each under a 25 ns step limit, 30 samples a corner
      - 90
-     - 60.2
-     - 0.67 / 0.80
+     - 26.4
+     - 0.29 / 0.35
    * - settling
      - supply-ramp start, code 0 to 1023 and back, 400 ns a step
      - 3
-     - 5.9
-     - 1.97 / 1.99
+     - 5.3
+     - 1.73 / 1.84
    * - current
      - supply-ramp start, supply current over full-scale steps at 10 MS/s
      - 1
-     - 2.7
-     - 2.7
+     - 1.7
+     - 1.71
    * - loop
-     - AC loop gain by double injection
+     - AC loop gain by double injection, KLU solver
      - 3
-     - 4.1
-     - 0.55 / 3.04
+     - 1.1
+     - 0.35 / 0.41
    * - startup
      - 1 and 100 us supply ramps, and 5 samples at slow
      - 11
-     - 46.0
-     - 2.83 / 9.34
+     - 39.1
+     - 2.38 / 7.97
    * - fault swapped_msb_lines
      - function at tt on the patched copy
      - 1
-     - 12.0
-     - 12.0
+     - 5.0
+     - 5.03
    * - okaref_core checks
-     - DRC, LVS and extraction, core_groups at tt, slow and fast, and the
-       LVS of the unit_select_neighbour fault
+     - DRC, LVS and extraction (19 s), core_groups at tt, slow and fast,
+       and the LVS of the unit_select_neighbour fault
      - 3
-     - 6.7
-     - 2.0 / 2.0
+     - 4.3
+     - 1.28 / 1.30
 
 The core's row group_error reads 0.0004, 0.0001 and 0.0015 % at tt, slow
 and fast (at most 1 %), its drawn area is 50,220 um2, and the layout fault
-is caught by LVS.
+is caught by LVS, all in the same CI run.

@@ -246,10 +246,11 @@ following table lists each failing case in the same form.
      - The CPU split could not hold with the supply-ramp starts and the
        extracted core.
      - serious
-     - Not met. With the extracted core the benches took 188 CPU minutes
-       before the faults and the core's checks, and one function run
-       12.1 minutes, so the CI time stands in the pending list (Design
-       failures, entry 26).
+     - Met after entry 27 of Design failures (looser step control once
+       the clock runs, linearity holds without stops, one ngspice process
+       for the trim readings and verification). The CI run of 80bff81 took
+       116.0 CPU minutes with the fault and the core's checks, its longest
+       run 8.0 minutes, against 211 and 12.0 in the run of bd3f397.
      - scripts/cputime.py on the CI run, in the datasheet
    * - P5
      - A layout fault in okaref.toml cannot be caught, since that

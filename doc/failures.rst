@@ -279,7 +279,8 @@ the old 5 C sweep at reltol = 1e-4 was off by 0.16 to 0.21 ppm/C. A cold leg
 of 13.4 C steps lost Newton at code 7 and fell into gmin stepping, so it
 was not taken. The 30 runs took 25.8 CPU minutes against 118 for the old
 bench on the same samples, and 29 of them give the same codes and figures
-within 0.001 mV and 0.18 ppm/C.
+within 0.001 mV and 0.18 ppm/C. The resets and the drift grid were replaced
+later (entry 27).
 
 21 Trim bypass switches over the 0.1 % rule
 ===========================================
@@ -426,3 +427,68 @@ DC runs, the start-up runs from 24 to 44 minutes, and one function run took
 12.1 minutes. The wiring capacitors make every transient of the core stiffer,
 and the next step is to start the transients from a capacitor-free
 start-up and the function bench at a coarser step where its error allows.
+
+27 Bench CPU time over the CI budget
+====================================
+
+The CI run of commit bd3f397 took 211 CPU minutes against the 140 planned
+for this stage. Reruns of single runs with ngspice's ``rusage`` showed
+where it went. Device evaluation was most of every Newton iteration (about
+8 ms in a transient of the reference and extracted core), and every resume,
+new analysis or temperature point repeated about 0.35 s of set-up of the
+1,800 OSDI devices (up to 1.5 s in the whole macro).
+
+- Function and current benches. The 0.5 ns clock and code edges took
+  165 time points a clock cycle at reltol 1e-4 and trtol 7. Once the clock
+  runs, trtol is now 70, which loosens the step control tenfold while
+  Newton keeps reltol 1e-4. Tight read windows at the end of every cycle
+  were tried and dropped, since each stop and resume cost 1.5 s of set-up.
+  At tt the function run took 6.6 minutes against 11.0 and read 0.0234 LSB
+  against 0.0108 (the largest move, 0.023 LSB, at the 511 to 512 carry);
+  slow and fast took 5.6 and 7.1 minutes. The current bench read the same
+  0.6009 mA in 1.7 minutes against 2.7.
+- Linearity bench. 13 of the 49 s of a tt run went into the 34 stop and
+  resume pairs of the read windows. Newton-tight holds with trtol 2000 and
+  no windows moved the held codes by 0.07 to 0.12 LSB, because the step
+  grew to about 100 ns while a ringing output tail of about 25 ns was still
+  there, so the loose holds of entry 22 came from the step as well as from
+  Newton. The .tran line now has no maximum step, so ngspice limits the
+  step to its 25 ns print step once the variable nostepsizelimit is
+  cleared, which the deck does at 11.5 us; the holds run at reltol 1e-4
+  and trtol 20000 with no stop. A 35 ns limit moved DNL by up to
+  0.0038 LSB. The careful phase ends at 0.35 us with trtol 35, and the code
+  edges take 5 ns. With trtol 200 in the careful phase slow sample 1
+  stopped at Q1 at 0.28 us, with trtol 70 the trim-end run at
+  trim_r0 = 8, trim_r12 = 31 (sample 2) at 58 ns, and with 20 ns edges fast
+  sample 1 at 13.5 us. All 90 samples and the 18 trim-end runs were then
+  measured, DNL and INL within 0.0013 LSB of the old figures, at 14 to 21 s
+  a run.
+- Trim bench. A DC Newton iteration cost 0.17 s against 8 ms in a
+  transient, because ngspice scans every one of the 12,500 equations for
+  each node guess in every iteration that holds the guesses, and the
+  extracted core's net names had slipped past the guess filter (848
+  guesses instead of 448). Nets that no transistor touches are now left
+  out, the DC runs use KLU (1.0 s an operating point against 4 s), and the
+  trim bits are select sources changed by alter, so no reset re-reads the
+  netlist. The readings and the verification run in one ngspice process,
+  which the bench drives through its pipes, and each supply's drift leg is
+  one sweep from 85 down to -40 C in 14 steps of 8.9 C (10.4 C steps lost
+  Newton in the cold in 4 of 30 samples). At reltol 1e-4 an operating point
+  at 85 C ended 7 uV short of the value that a sweep reached, so the DC runs
+  take reltol 1e-6. A floor() decoder of the trim codes cost six more
+  Newton iterations an operating point and was not kept. The 30 runs took
+  16.5 minutes against 39.4, with the same codes, full scale within
+  0.0001 mV and drift within 0.044 ppm/C.
+- Loop bench. At tt the Sparse solver fell through gmin and source
+  stepping into a transient operating point (3 minutes). KLU converges
+  directly: 0.3 minutes a corner, with the phase margin at tt 80.27 against
+  80.38 degrees.
+
+The start-up bench was left as it is, since its rows stay listed. On the
+100 us ramp the Sparse solver carried the tt run through (3.35 us, but in
+5.2 minutes against 2.8 for the stop with KLU) and stopped the slow run and
+slow mismatch sample 1 at Q1 at 65.9 and 67.5 us, as KLU does.
+
+The CI run of commit 80bff81 then took 116.0 CPU minutes (benches 106.7,
+function fault 5.0, core checks 4.3) and 24.8 minutes on 8 cores, with no
+run over 8.0 minutes.

@@ -30,7 +30,7 @@ other blocks are schematics with junction areas and estimated wire loads.
 Rows that are not met or not built stand in
 [signoff/pending](signoff/pending).
 
-All figures are from the CI run of commit bd3f397 on 2026-12-24 (`.ci/run`
+All figures are from the CI run of commit 80bff81 on 2026-12-24 (`.ci/run`
 on a clean clone, `signoff run signoff/okaref.toml`, verdict SIGNOFF OPEN),
 as printed by `python3 scripts/results.py build/signoff/okaref`. A range
 gives the lowest and highest value over the mismatch samples, with their
@@ -39,18 +39,18 @@ ramps at tt and slow stop in the simulator.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typical | ≤ 1 LSB | 0.0108 |  |  | met |
-| function | ≤ 1 LSB | 0.0108 | 0.0159 | 0.0086 | met |
+| function_typical | ≤ 1 LSB | 0.0234 |  |  | met |
+| function | ≤ 1 LSB | 0.0234 | 0.024 | 0.019 | met |
 | full_scale | ≥ -2, ≤ 2 mV | -1.109 to 0.9549 (10) | -0.8498 to 0.568 (10) | -0.9782 to 1.01 (10) | met |
 | full_scale_untrimmed | stretch mV | -4.607 to 6.13 (10) | -1.866 to 8.893 (10) | -6.33 to 4.383 (10) | stretch, printed |
-| drift | ≤ 80 ppm/C | 6.462 to 23.82 (10) | 7.853 to 23.66 (10) | 6.883 to 20.95 (10) | met |
+| drift | ≤ 80 ppm/C | 6.432 to 23.82 (10) | 7.863 to 23.67 (10) | 6.862 to 20.95 (10) | met |
 | supply_sensitivity | ≤ 1 mV | 0.0098 to 0.0273 (10) | 0.0055 to 0.0273 (10) | 0.0072 to 0.0279 (10) | met |
 | supply_current | ≤ 1 mA | 0.6009 |  |  | met |
-| dnl | ≤ 1 LSB | 0.05014 to 0.4849 (30) | 0.06738 to 0.4901 (30) | 0.05282 to 0.4787 (30) | met |
-| inl | ≤ 3 LSB | 0.03711 to 0.2626 (30) | 0.04111 to 0.289 (30) | 0.03524 to 0.2433 (30) | met |
-| dnl_stretch | ≤ 0.5, stretch LSB | 0.05014 to 0.4849 (30) | 0.06738 to 0.4901 (30) | 0.05282 to 0.4787 (30) | stretch, printed |
+| dnl | ≤ 1 LSB | 0.0509 to 0.4858 (30) | 0.06658 to 0.4909 (30) | 0.05336 to 0.4797 (30) | met |
+| inl | ≤ 3 LSB | 0.03727 to 0.262 (30) | 0.04115 to 0.2881 (30) | 0.03527 to 0.2428 (30) | met |
+| dnl_stretch | ≤ 0.5, stretch LSB | 0.0509 to 0.4858 (30) | 0.06658 to 0.4909 (30) | 0.05336 to 0.4797 (30) | stretch, printed |
 | settling | ≤ 80 ns | 63.06 | 68.71 | 56.8 | met |
-| loop_phase_margin | ≥ 60 deg | 80.38 | 79.64 | 80.2 | met |
+| loop_phase_margin | ≥ 60 deg | 80.27 | 79.64 | 80.2 | met |
 | startup | ≤ 50 us | 6.314 / stops | 5.766 / stops | 6.337 / 3.233 | open, listed |
 | model_full_scale | ≤ 1 mV | not built | not built | not built | open, not built |
 | sfdr | ≥ 60, stretch dBc | not built | not built | not built | stretch, not built |
