@@ -72,6 +72,18 @@ sim: all
 	$(PYTHON) scripts/plots.py transfer build/signoff/okaref.sim.function/spec/function/tt/function.txt doc/transfer.png
 
 # ----------------------------------------------------------------------------
+# Datasheet plots from a sign-off run
+# ----------------------------------------------------------------------------
+
+RUN ?= build/signoff/okaref
+
+.PHONY: plots
+
+# the tt run of each bench, or its first sample; a plot without its data fails
+plots:
+	$(PYTHON) scripts/plots.py run $(RUN) doc
+
+# ----------------------------------------------------------------------------
 # Records outside CI
 # ----------------------------------------------------------------------------
 

@@ -42,6 +42,7 @@ DRIFT_HOT = trim.HOT_C
 DRIFT_COLD = -40.0
 DRIFT_STEPS = 14
 REPEAT_TOLERANCE_MV = 0.01
+DRIFT_FILE = "drift.txt"
 
 # Nodes left out of the guesses. The bench's own sources fix the trim lines
 # and the nodes that select them. The trim lines' inverses and the tap
@@ -490,6 +491,16 @@ def drift_rows(path, supplies, steps=DRIFT_STEPS):
     return blocks
 
 
+def write_drift(path, curves):
+    """Full scale in mV against temperature at 3.0 and 3.6 V, for the datasheet's plot."""
+    rows = [curve[np.argsort(curve[:, 0], kind="stable")] for curve in curves]
+    if not np.allclose(rows[0][:, 0], rows[1][:, 0]):
+        raise BenchError("the drift sweeps at 3.0 and 3.6 V hold different temperatures")
+    names = ["temp_c"] + [f"fs_{row[0, 2]:.1f}".replace(".", "v") + "_mv" for row in rows]
+    np.savetxt(path, np.column_stack([rows[0][:, 0], rows[0][:, 1], rows[1][:, 1]]),
+               fmt="%10.5f", header="  ".join(names))
+
+
 def verify(sim, result, first, corner_vdd):
     """Figures of the chosen codes, and the repeat of the first reading."""
     chosen = (result.r0_code, result.r12_code)
@@ -513,8 +524,10 @@ def verify(sim, result, first, corner_vdd):
     span = SUPPLY_HIGH - SUPPLY_LOW
     drift_path = sim.sweep(f"temp {DRIFT_HOT} {DRIFT_COLD + step / 2!r} {step!r} "
                            f"vdd {SUPPLY_LOW} {SUPPLY_HIGH + span / 2!r} {span!r}", temp=DRIFT_HOT)
-    boxes = [drift_box(np.vstack([block, [[trim.COLD_C, points[volts], volts]]]), volts)
-             for block, volts in zip(drift_rows(drift_path, supplies), supplies)]
+    curves = [np.vstack([block, [[trim.COLD_C, points[volts], volts]]])
+              for block, volts in zip(drift_rows(drift_path, supplies), supplies)]
+    boxes = [drift_box(curve, volts) for curve, volts in zip(curves, supplies)]
+    write_drift(sim.where.parent / DRIFT_FILE, curves)
 
     # the first reading again, after every other setting: nothing may have stayed behind
     again = reading(sim, trim.MIDDLE)
