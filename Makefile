@@ -8,7 +8,7 @@ KIT      := $(PDK_ROOT)/ihp-sg13g2
 STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl stimulus test signoff sim linearity-ends clean
+.PHONY: all rtl stimulus test signoff sim linearity-ends logic flow clean
 
 all: rtl stimulus layout
 
@@ -70,6 +70,17 @@ test: all
 sim: all
 	signoff sim signoff/okaref.toml function --corner tt
 	$(PYTHON) scripts/plots.py transfer build/signoff/okaref.sim.function/spec/function/tt/function.txt doc/transfer.png
+
+# ----------------------------------------------------------------------------
+# Register bench and flow
+# ----------------------------------------------------------------------------
+
+# The model's build rule comes with model/okaref.va.
+logic: build/model/okaref.osdi
+	signoff sim signoff/okaref.toml logic --corner tt
+
+flow:
+	signoff sim signoff/okaref.toml flow --corner tt
 
 # ----------------------------------------------------------------------------
 # Records outside CI
