@@ -33,6 +33,7 @@ CORNER_LIBERTY = {
 VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
 VIOLATION_ENTRY = re.compile(r"^violation type:", re.M)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+UNANNOTATED = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$", re.M)
 
 
 class FlowError(RuntimeError):
@@ -62,6 +63,11 @@ def route_violations(log_text, report_text):
 
 def timing_figures(text):
     """Worst setup and hold slack of one openroad timing session."""
+    annotation = dict((kind, int(count)) for count, kind in UNANNOTATED.findall(text))
+    if set(annotation) != {"unannotated", "partially unannotated"}:
+        raise FlowError("the timing session gives no parasitic annotation report")
+    if any(annotation.values()):
+        raise FlowError(f"drivers without extracted parasitics: {annotation}")
     figures = {}
     for name, value in FIGURE.findall(text):
         if name in figures:

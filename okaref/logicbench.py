@@ -221,6 +221,8 @@ def deck(codes, resets, model):
               f"COUTP  outp      0  {LOAD_F:g}",
               f"COUTN  outn      0  {LOAD_F:g}",
               "",
+              ".temp 27",
+              "",
               ".control",
               "set num_threads=1",
               f"pre_osdi {model}",

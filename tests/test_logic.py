@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_logic.py: register bench reference, reset test and flow reports
 # ----------------------------------------------------------------------------
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -117,17 +116,12 @@ def test_printed_figures():
 # Icarus reset test
 # ----------------------------------------------------------------------------
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-
-
-@needs_icarus
 def test_reset_test_passes_the_register(tmp_path):
     figures = logicbench.reset_test(tmp_path)
     assert figures["unknown_outputs"] == 0
     assert figures["reset_checks"] == 3
 
 
-@needs_icarus
 def test_reset_test_fails_a_synchronous_reset(tmp_path):
     figures = logicbench.reset_test(tmp_path, CASES / "okaref_reg_sync_reset.sv")
     assert figures["unknown_outputs"] == 30
@@ -174,6 +168,8 @@ def test_timing_figures_known_answer():
     lambda text: text.replace("endpoints = 30", "endpoints = 0"),
     lambda text: text.replace("hold_slack_ns = 0.3071", "hold_slack_ns = 1e+30"),
     lambda text: text + "setup_slack_ns = 1.0\n",
+    lambda text: text.replace("Found 0 unannotated drivers.", "Found 3 unannotated drivers."),
+    lambda text: text.replace("Found 0 partially unannotated drivers.\n", ""),
     lambda text: "",
 ])
 def test_timing_figures_refuse_missing_or_garbled(edit):

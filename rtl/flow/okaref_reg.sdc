@@ -37,8 +37,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 
 set outputs [get_ports {code[*]}]
 
-# The code drives ten level shifters and their switches, which have 80 ns
-# of the period to settle, so the register must deliver it within 20 ns.
+# Each bit drives a level shifter and its switches, and the output must
+# settle within 80 ns of the edge, so the register has 20 ns to deliver the
+# code. The load is the level shifter's input and its wire.
 set_output_delay -clock clk -max [expr {$clk_period - 20.0}] $outputs
 set_output_delay -clock clk -min 0.0 $outputs
 set_load 0.01 $outputs

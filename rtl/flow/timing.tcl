@@ -21,6 +21,7 @@ read_spef $::env(OKAREF_SPEF)
 # ----------------------------------------------------------------------------
 
 check_setup -verbose
+report_parasitic_annotation
 report_checks -path_delay max -digits 4 -fields {slew cap}
 report_checks -path_delay min -digits 4 -fields {slew cap}
 
