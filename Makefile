@@ -8,7 +8,7 @@ KIT      := $(PDK_ROOT)/ihp-sg13g2
 STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl stimulus test signoff sim linearity-ends clean
+.PHONY: all rtl stimulus test signoff sim linearity-ends logic flow clean
 
 all: rtl stimulus layout
 
@@ -82,6 +82,17 @@ RUN ?= build/signoff/okaref
 # the tt run of each bench, or its first sample; a plot without its data fails
 plots:
 	$(PYTHON) scripts/plots.py run $(RUN) doc
+
+# ----------------------------------------------------------------------------
+# Register bench and flow
+# ----------------------------------------------------------------------------
+
+# The model's build rule comes with model/okaref.va.
+logic: build/model/okaref.osdi
+	signoff sim signoff/okaref.toml logic --corner tt
+
+flow:
+	signoff sim signoff/okaref.toml flow --corner tt
 
 # ----------------------------------------------------------------------------
 # Records outside CI
