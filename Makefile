@@ -8,9 +8,9 @@ KIT      := $(PDK_ROOT)/ihp-sg13g2
 STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl stimulus test signoff sim linearity-ends clean
+.PHONY: all rtl stimulus model test signoff sim linearity-ends clean
 
-all: rtl stimulus layout
+all: rtl stimulus layout model
 
 # ----------------------------------------------------------------------------
 # Register, synthesised to kit cells
@@ -34,6 +34,16 @@ rtl: build/rtl/okaref_reg.spice
 
 stimulus: okaref/stimulus.py
 	$(PYTHON) -m okaref.stimulus build/stimulus
+
+# ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+
+build/model/okaref.osdi: model/okaref.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/okaref.osdi
 
 # ----------------------------------------------------------------------------
 # Core layout

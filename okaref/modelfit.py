@@ -1,0 +1,203 @@
+# ----------------------------------------------------------------------------
+# modelfit.py: model parameters, weights and spectrum from bench data
+# ----------------------------------------------------------------------------
+"""Fits and figures of the model bench.
+
+Every function raises measure.MeasureError when its input cannot give a
+figure, so that the bench fails instead of printing a value.
+"""
+
+import math
+
+import numpy as np
+
+from okaref.measure import MeasureError
+
+BITS = 10
+CODES = 2 ** BITS
+GROUPS = 5
+NOMINAL_C = 27.0
+NOMINAL_VDD = 3.3
+
+# sine test: 101 cycles in 1000 samples at 10 MS/s
+SAMPLE_RATE = 10e6
+SAMPLES = 1000
+CYCLES = 101
+
+
+def _finite(values, what):
+    array = np.asarray(values, dtype=float)
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise MeasureError(f"{what} is empty or not finite")
+    return array
+
+
+# ----------------------------------------------------------------------------
+# Codes
+# ----------------------------------------------------------------------------
+
+def group_names():
+    """Model names of the groups, in code bit order (code0 = i_lo0, code5 = i_hi0)."""
+    return [f"lo{k}" for k in range(GROUPS)] + [f"hi{k}" for k in range(GROUPS)]
+
+
+def bit_codes():
+    """The codes with one bit set, LSB first."""
+    return [1 << bit for bit in range(BITS)]
+
+
+def sine_codes(samples=SAMPLES, cycles=CYCLES, bits=BITS):
+    """A full-scale sine of cycles periods in samples points, quantised to bits."""
+    if samples <= 0 or cycles <= 0 or 2 * cycles >= samples or math.gcd(samples, cycles) != 1:
+        raise MeasureError(f"{cycles} cycles in {samples} samples is not a coherent test")
+    middle = (2 ** bits - 1) / 2
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
+    return np.floor(middle + middle * np.sin(phase) + 0.5).astype(int)
+
+
+# ----------------------------------------------------------------------------
+# Block readings
+# ----------------------------------------------------------------------------
+
+def bit_readings(codes, values):
+    """Readings at code 0, full scale and each bit alone, from a code sweep.
+
+    Returns (at zero, at full scale, list by bit). A missing or repeated code
+    fails.
+    """
+    codes = [int(round(code)) for code in _finite(codes, "codes")]
+    values = _finite(values, "readings")
+    if len(codes) != len(values):
+        raise MeasureError("codes and readings differ in length")
+    table = {}
+    for code, value in zip(codes, values):
+        if code in table:
+            raise MeasureError(f"code {code} read twice")
+        table[code] = float(value)
+    needed = [0, CODES - 1] + bit_codes()
+    missing = [code for code in needed if code not in table]
+    if missing:
+        raise MeasureError(f"no reading at codes {missing}")
+    return table[0], table[CODES - 1], [table[code] for code in bit_codes()]
+
+
+def weights_lsb(zero, full, bits):
+    """Each bit's weight in LSB of the line from code 0 to full scale."""
+    lsb = (full - zero) / (CODES - 1)
+    if not math.isfinite(lsb) or lsb <= 0:
+        raise MeasureError(f"full scale {full} does not lie above zero scale {zero}")
+    return [(value - zero) / lsb for value in bits]
+
+
+def worst_weight_error(model, block):
+    """The largest weight difference in LSB, and the bit where it lies."""
+    model = _finite(model, "model weights")
+    block = _finite(block, "block weights")
+    if model.shape != block.shape:
+        raise MeasureError("weight lists differ in length")
+    errors = np.abs(model - block)
+    worst = int(np.argmax(errors))
+    return float(errors[worst]), worst
+
+
+def network(group_currents, outputs):
+    """rl and ratio of one network from each group alone.
+
+    rl is the output over the current for the lower groups and ratio the
+    output over the current over rl for the upper groups, each the mean of
+    its five groups.
+    """
+    currents = _finite(group_currents, "group currents")
+    outputs = _finite(outputs, "outputs")
+    if currents.shape != (2 * GROUPS,) or outputs.shape != (2 * GROUPS,):
+        raise MeasureError(f"expected {2 * GROUPS} groups")
+    if np.any(currents <= 0):
+        raise MeasureError("a group current is not positive")
+    rl = float(np.mean(outputs[:GROUPS] / currents[:GROUPS]))
+    ratio = float(np.mean(outputs[GROUPS:] / currents[GROUPS:])) / rl
+    return rl, ratio
+
+
+def output_resistance(currents, volts):
+    """Slope of output voltage over test current."""
+    currents = _finite(currents, "test currents")
+    volts = _finite(volts, "output voltages")
+    if currents.shape != volts.shape or np.ptp(currents) == 0:
+        raise MeasureError("the test current does not change")
+    return float(np.polyfit(currents, volts, 1)[0])
+
+
+# ----------------------------------------------------------------------------
+# Full-scale terms
+# ----------------------------------------------------------------------------
+
+def _at(axis, values, point, what):
+    found = np.nonzero(np.isclose(axis, point, rtol=0, atol=1e-6))[0]
+    if found.size == 0:
+        raise MeasureError(f"{what} holds no point at {point}")
+    value = values[found[0]]
+    if value <= 0:
+        raise MeasureError(f"{what} is not positive at {point}")
+    return value
+
+
+def temperature_terms(temps, full_scale, nominal=NOMINAL_C):
+    """a1 and a2 of FS(T) = FS(nominal) (1 + a1 dT + a2 dT^2), by least squares."""
+    temps = _finite(temps, "temperatures")
+    full_scale = _finite(full_scale, "full scale")
+    if temps.shape != full_scale.shape or np.unique(temps).size < 3:
+        raise MeasureError("the temperature terms need three temperatures or more")
+    reference = _at(temps, full_scale, nominal, "the temperature sweep")
+    delta = temps - nominal
+    matrix = np.column_stack([delta, delta ** 2])
+    (a1, a2), *_ = np.linalg.lstsq(matrix, full_scale / reference - 1, rcond=None)
+    return float(a1), float(a2)
+
+
+def supply_term(volts, full_scale, nominal=NOMINAL_VDD):
+    """s1 of FS(V) = FS(nominal) (1 + s1 dV), by least squares."""
+    volts = _finite(volts, "supplies")
+    full_scale = _finite(full_scale, "full scale")
+    if volts.shape != full_scale.shape or np.unique(volts).size < 2:
+        raise MeasureError("the supply term needs two supplies or more")
+    reference = _at(volts, full_scale, nominal, "the supply sweep")
+    delta = volts - nominal
+    return float(np.sum(delta * (full_scale / reference - 1)) / np.sum(delta ** 2))
+
+
+# ----------------------------------------------------------------------------
+# Spectrum
+# ----------------------------------------------------------------------------
+
+def settled_samples(time, values, count=SAMPLES, period=1 / SAMPLE_RATE, offset=0.9):
+    """The output at offset x period into each of count periods."""
+    time = _finite(time, "time")
+    values = _finite(values, "output")
+    if time.shape != values.shape or np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform's time does not increase")
+    if not 0 < offset < 1:
+        raise MeasureError(f"offset {offset} is not inside a period")
+    at = (np.arange(count) + offset) * period
+    if at[0] < time[0] or at[-1] > time[-1]:
+        raise MeasureError(f"the waveform spans {time[0]:g} to {time[-1]:g} s, not {count} periods")
+    return np.interp(at, time, values)
+
+
+def spectrum_dbc(samples, cycles=CYCLES):
+    """Level of every bin from 1 to Nyquist in dB against the fundamental at bin cycles."""
+    samples = _finite(samples, "samples")
+    count = samples.size
+    if count < 8 or not 0 < cycles < count // 2:
+        raise MeasureError(f"bin {cycles} is not inside the spectrum of {count} samples")
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    if power[cycles] <= 0:
+        raise MeasureError("the fundamental is empty")
+    levels = 10 * np.log10(np.maximum(power[1:], 1e-300) / power[cycles])
+    return np.arange(1, power.size), levels
+
+
+def sfdr_dbc(samples, cycles=CYCLES):
+    """Fundamental over the largest other bin up to Nyquist, in dB."""
+    bins, levels = spectrum_dbc(samples, cycles)
+    others = levels[bins != cycles]
+    return float(-others.max())
