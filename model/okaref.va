@@ -71,7 +71,7 @@ module okaref_model(vdd, vddd, vss,
     parameter real s1 = 0;            // 1/V
     parameter real tnom_c  = 27;
     parameter real vdd_nom = 3.3;
-    // C (mV), A (mV x segments) and B (mV x segments) of a typical tt part
+    // C, A and B (mV, rppd segments) of the typical part, from the model bench at tt
     parameter real trim_c = -0.246352;
     parameter real trim_a =  2820.69;
     parameter real trim_b =  34516.3;

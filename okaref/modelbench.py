@@ -4,9 +4,10 @@
 """Fit the Verilog-A model to one corner or sample and check it.
 
 The block runs take the reference and the core in DC as the trim bench
-does: one start-up transient at the middle codes, 27 C and 3.3 V, whose
-end state is the node guesses of one ngspice process without the wiring
-capacitors. A 0 V source in each network return reads the group currents.
+does. One start-up transient at the middle codes, 27 C and 3.3 V gives the
+node guesses of one ngspice process on the netlist without its wiring
+capacitors, and a 0 V source in each network return reads the group
+currents.
 A nominal run then fits the temperature, supply and trim terms, simulates
 the whole macro from a supply ramp to code 1023, and compares the model's
 full scale with it at the corner's own temperature and supply. A mismatch
@@ -29,15 +30,18 @@ OSDI = ROOT / "build" / "model" / "okaref.osdi"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-# code sweep: full scale first, as in the start-up, then each bit's complement,
-# code 0 and each bit alone
-CODE_LIST = ([modelfit.CODES - 1] + [modelfit.CODES - 1 - code for code in modelfit.bit_codes()]
-             + [0] + modelfit.bit_codes())
+# The code sweep starts at 1023, the state of the node guesses, and turns
+# the groups off one at a time, so each group is read as the change that it
+# makes. In a tt mismatch sample, turning a group back on from the previous
+# point of a sweep sent ngspice into gmin stepping for about 30 s each time,
+# while the path down needed none. Its group currents agreed with those read
+# one bit alone within 4 ppm.
+CODE_LIST = modelfit.off_path()
 TEST_UA = 10
 SUPPLY_STEPS = 4
 
-# Unit select nodes follow the code, and a full-scale guess there sent
-# Newton into gmin stepping at other codes.
+# Unit select nodes follow the code, so they get no guess, as the trim
+# bench's trim-line inverses get none.
 UNIT_SELECT = re.compile(r"^xcore\..*(sel|gate)", re.I)
 
 # macro run: code 1023 loaded once, held 500 ns
@@ -138,31 +142,30 @@ def code_sweep(sim):
 
 
 def group_figures(sweep):
-    """Group currents, networks and block weights from the code sweep."""
+    """Group currents, networks and block weights from the code sweep.
+
+    The p network's current falls and the n network's rises by each group's
+    current as the group turns off.
+    """
     codes = sweep["codes"]
-    full = modelfit.CODES - 1
-    bits = modelfit.bit_codes()
-    table = {name: dict(zip(codes, sweep[name])) for name in ("outp", "outn", "ip", "in")}
-
-    currents_p = np.array([table["ip"][code] - table["ip"][0] for code in bits])
-    currents_n = np.array([table["in"][full - code] - table["in"][full] for code in bits])
-    rl_p, ratio_p = modelfit.network(currents_p, [table["outp"][code] for code in bits])
-    rl_n, ratio_n = modelfit.network(currents_n, [table["outn"][full - code] for code in bits])
-
-    zero, top, alone = modelfit.bit_readings(
-        codes, [table["outp"][code] for code in codes])
+    _, _, currents_p = modelfit.path_steps(codes, sweep["ip"])
+    _, _, currents_n = modelfit.path_steps(codes, -np.asarray(sweep["in"]))
+    _, _, falls_p = modelfit.path_steps(codes, sweep["outp"])
+    _, _, falls_n = modelfit.path_steps(codes, -np.asarray(sweep["outn"]))
+    rl_p, ratio_p = modelfit.network(currents_p, falls_p)
+    rl_n, ratio_n = modelfit.network(currents_n, falls_n)
     return {
-        "currents_p": currents_p, "currents_n": currents_n,
+        "currents_p": np.array(currents_p), "currents_n": np.array(currents_n),
         "rl_p": rl_p, "ratio_p": ratio_p, "rl_n": rl_n, "ratio_n": ratio_n,
-        "weights": modelfit.weights_lsb(zero, top, alone),
+        "weights": modelfit.weights_lsb(codes, sweep["outp"]),
     }
 
 
 def output_resistances(sim):
     """rout of both outputs at code 1023 from the test current.
 
-    Code 1023 is the state of the node guesses, so the operating point needs
-    no gmin stepping.
+    Code 1023 is the state of the node guesses. At code 0 this operating
+    point needed gmin stepping at tt.
     """
     sim.at_code(modelfit.CODES - 1)
     path = sim.sweep("vtest 0 1 1", "v(outp) v(outn)")
@@ -394,7 +397,7 @@ def nominal(folder, header, netlist, full_netlist, temp, vdd, vddd):
     with BlockSimulator(folder / "dc", header, netlist, guesses) as sim:
         sweep = code_sweep(sim)
         rout = output_resistances(sim)
-        at_nominal = dict(zip(sweep["codes"], sweep["outp"]))[modelfit.CODES - 1] * 1e3
+        at_nominal = sweep["outp"][0] * 1e3
         a1, a2, s1 = full_scale_terms(sim, at_nominal)
         c, a, b = trim_terms(sim)
     blocks = group_figures(sweep)
@@ -402,10 +405,9 @@ def nominal(folder, header, netlist, full_netlist, temp, vdd, vddd):
                                                  "trim_c": c, "trim_a": a, "trim_b": b})
 
     model = model_codes(folder, parameters, temp, vdd, vddd)
-    zero, top, alone = modelfit.bit_readings(model["codes"], model["outp"])
-    model_weights = modelfit.weights_lsb(zero, top, alone)
-    model_p = dict(zip(model["codes"], model["outp"]))[modelfit.CODES - 1]
-    model_n = dict(zip(model["codes"], model["outn"]))[0]
+    model_weights = modelfit.weights_lsb(model["codes"], model["outp"])
+    model_p = model["outp"][0]
+    model_n = model["outn"][-1]
 
     macro_p, macro_n, macro_ripple = macro_full_scale(folder, header, full_netlist)
 
@@ -414,7 +416,9 @@ def nominal(folder, header, netlist, full_netlist, temp, vdd, vddd):
     for name, model_weight, block_weight in zip(modelfit.group_names(), model_weights, blocks["weights"]):
         figures[f"weight_{name}_model_lsb"] = model_weight
         figures[f"weight_{name}_block_lsb"] = block_weight
+    mismatch = np.abs(blocks["currents_n"] / blocks["currents_p"] - 1)
     figures.update({
+        "group_pn_difference_max_ppm": float(mismatch.max() * 1e6),
         "weight_error_max_lsb": worst,
         "weight_error_max_bit": worst_bit,
         "rl_p_ohm": blocks["rl_p"],

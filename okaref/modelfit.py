@@ -59,34 +59,34 @@ def sine_codes(samples=SAMPLES, cycles=CYCLES, bits=BITS):
 # Block readings
 # ----------------------------------------------------------------------------
 
-def bit_readings(codes, values):
-    """Readings at code 0, full scale and each bit alone, from a code sweep.
+def off_path():
+    """Codes from 1023 to 0 that turn the groups off one at a time, LSB first."""
+    codes = [CODES - 1]
+    for code in bit_codes():
+        codes.append(codes[-1] - code)
+    return codes
 
-    Returns (at zero, at full scale, list by bit). A missing or repeated code
-    fails.
+
+def path_steps(codes, values):
+    """The fall of a reading as each group turns off along off_path(), by bit.
+
+    Returns (value at 1023, value at 0, falls). Codes other than the path
+    fail.
     """
     codes = [int(round(code)) for code in _finite(codes, "codes")]
     values = _finite(values, "readings")
-    if len(codes) != len(values):
-        raise MeasureError("codes and readings differ in length")
-    table = {}
-    for code, value in zip(codes, values):
-        if code in table:
-            raise MeasureError(f"code {code} read twice")
-        table[code] = float(value)
-    needed = [0, CODES - 1] + bit_codes()
-    missing = [code for code in needed if code not in table]
-    if missing:
-        raise MeasureError(f"no reading at codes {missing}")
-    return table[0], table[CODES - 1], [table[code] for code in bit_codes()]
+    if codes != off_path() or len(values) != len(codes):
+        raise MeasureError(f"the readings are not on the path {off_path()}")
+    return float(values[0]), float(values[-1]), [float(values[k] - values[k + 1]) for k in range(BITS)]
 
 
-def weights_lsb(zero, full, bits):
-    """Each bit's weight in LSB of the line from code 0 to full scale."""
-    lsb = (full - zero) / (CODES - 1)
+def weights_lsb(codes, values):
+    """Each bit's weight in LSB of the line from code 0 to 1023, from readings along the path."""
+    top, zero, falls = path_steps(codes, values)
+    lsb = (top - zero) / (CODES - 1)
     if not math.isfinite(lsb) or lsb <= 0:
-        raise MeasureError(f"full scale {full} does not lie above zero scale {zero}")
-    return [(value - zero) / lsb for value in bits]
+        raise MeasureError(f"full scale {top} does not lie above zero scale {zero}")
+    return [fall / lsb for fall in falls]
 
 
 def worst_weight_error(model, block):
@@ -101,7 +101,7 @@ def worst_weight_error(model, block):
 
 
 def network(group_currents, outputs):
-    """rl and ratio of one network from each group alone.
+    """rl and ratio of one network from each group's current and output.
 
     rl is the output over the current for the lower groups and ratio the
     output over the current over rl for the upper groups, each the mean of

@@ -170,34 +170,50 @@ def test_supply_term_needs_the_nominal_point():
 # Block readings
 # ----------------------------------------------------------------------------
 
-def readings(weights, lsb=0.5e-3, offset=1e-6):
-    codes = [1023, 0] + modelfit.bit_codes()
-    values = [offset + lsb * sum(weights)] + [offset] + [offset + lsb * w for w in weights]
+def path_readings(weights, lsb=0.5e-3, offset=1e-6):
+    """Readings along the off path of a converter with the given bit weights."""
+    codes = modelfit.off_path()
+    values = [offset + lsb * sum(w for bit, w in enumerate(weights) if (code >> bit) & 1) for code in codes]
     return codes, values
+
+
+def test_off_path_turns_one_group_off_at_a_time():
+    codes = modelfit.off_path()
+    assert codes[0] == 1023 and codes[-1] == 0
+    assert [a - b for a, b in zip(codes, codes[1:])] == modelfit.bit_codes()
 
 
 def test_weights_of_known_bits():
     weights = [2 ** bit for bit in range(10)]
     weights[3] = 8.25
     weights[9] = 511.5
-    codes, values = readings(weights)
-    zero, full, bits = modelfit.bit_readings(codes, values)
-    found = modelfit.weights_lsb(zero, full, bits)
+    codes, values = path_readings(weights)
+    found = modelfit.weights_lsb(codes, values)
     lsb = sum(weights) / 1023
     assert found == pytest.approx([w / lsb for w in weights], rel=1e-9)
 
 
-def test_bit_readings_refuse_a_missing_or_repeated_code():
-    codes, values = readings([2 ** bit for bit in range(10)])
+def test_path_steps_of_known_bits():
+    codes, values = path_readings([2 ** bit for bit in range(10)], lsb=1.0, offset=0.0)
+    top, zero, falls = modelfit.path_steps(codes, values)
+    assert (top, zero) == (1023, 0)
+    assert falls == modelfit.bit_codes()
+
+
+def test_path_steps_refuse_a_missing_or_reordered_code():
+    codes, values = path_readings([2 ** bit for bit in range(10)])
     with pytest.raises(MeasureError):
-        modelfit.bit_readings(codes[:-1], values[:-1])
+        modelfit.path_steps(codes[:-1], values[:-1])
     with pytest.raises(MeasureError):
-        modelfit.bit_readings(codes + [0], values + [0.0])
+        modelfit.path_steps(codes[::-1], values[::-1])
+    with pytest.raises(MeasureError):
+        modelfit.path_steps(codes, values[:-1])
 
 
 def test_weights_refuse_an_inverted_span():
+    codes, values = path_readings([2 ** bit for bit in range(10)])
     with pytest.raises(MeasureError):
-        modelfit.weights_lsb(0.5, 0.1, [0.2])
+        modelfit.weights_lsb(codes, values[::-1])
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -237,9 +253,10 @@ def test_output_resistance_of_a_known_slope():
 
 def test_model_codes_file():
     sweep = modelbench.read_model_codes(CASES / "model_codes.txt")
-    zero, full, bits = modelfit.bit_readings(sweep["codes"], sweep["outp"])
-    assert full - zero == pytest.approx(0.5115)
-    assert modelfit.weights_lsb(zero, full, bits) == pytest.approx(modelfit.bit_codes())
+    top, zero, _ = modelfit.path_steps(sweep["codes"], sweep["outp"])
+    assert top - zero == pytest.approx(0.5115)
+    assert modelfit.weights_lsb(sweep["codes"], sweep["outp"]) == pytest.approx(modelfit.bit_codes())
+    assert modelfit.weights_lsb(sweep["codes"], -sweep["outn"]) == pytest.approx(modelfit.bit_codes())
 
 
 def test_model_codes_file_garbled_or_missing():
@@ -343,3 +360,9 @@ def test_model_temperature_and_supply_terms(model_folder):
     assert outp == pytest.approx(expected, rel=1e-9)
     cold, _ = run_model(model_folder, 1023, card=card, temp=-40, vdd=3.0)
     assert cold == pytest.approx(0.5115 * (1 - 20e-6 * 67 - 0.3e-6 * 67 ** 2) * (1 - 50e-6 * 0.3), rel=1e-9)
+
+
+def test_default_model_sine_holds_the_quantised_codes(tmp_path):
+    samples = modelbench.model_sine(tmp_path, {}, 3.3, 1.2)
+    assert samples / 0.5e-3 == pytest.approx(modelfit.sine_codes(), abs=1e-6)
+    assert modelfit.sfdr_dbc(samples) == pytest.approx(modelfit.sfdr_dbc(modelfit.sine_codes()), abs=1e-6)
