@@ -7,12 +7,15 @@
 //   v(outn) = rl_n (IL' + ratio_n IH') F  behind rout_n
 //
 // where IL and IH are the currents of the selected lower and upper groups,
-// IL' and IH' those of the complementary selection, and F the full-scale
-// factor of temperature, supply and trim codes. The trim factor is the trim
-// procedure's circuit model, FS = C + A P(i, j) + B / R(j), over its value
-// at the middle codes. With every parameter at its default the outputs are
-// code x 0.5 mV and (1023 - code) x 0.5 mV behind 2.5 kOhm at 27 C, 3.3 V and
-// the middle trim codes.
+// IL' and IH' those of the complementary selection, and
+//
+//   F = (1 + a1 dT + a2 dT^2) (1 + s1 dV) FS(i, j) / FS(8, 16)
+//
+// with dT and dV taken from 27 C and 3.3 V. FS is the trim procedure's
+// circuit model of full scale against the trim codes i and j,
+// C + A P(i, j) + B / R(j). With every parameter at its default the outputs
+// are code x 0.5 mV and (1023 - code) x 0.5 mV behind 2.5 kOhm at 27 C,
+// 3.3 V and the middle trim codes.
 //
 // Logic inputs are read through a smooth switch, with no events, since
 // OpenVAF compiles cross, timer and transition but gets them wrong.
