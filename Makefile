@@ -8,9 +8,9 @@ KIT      := $(PDK_ROOT)/ihp-sg13g2
 STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl stimulus test signoff sim linearity-ends logic flow clean
+.PHONY: all rtl stimulus model test signoff sim linearity-ends logic flow clean
 
-all: rtl stimulus layout
+all: rtl stimulus layout model
 
 # ----------------------------------------------------------------------------
 # Register, synthesised to kit cells
@@ -34,6 +34,16 @@ rtl: build/rtl/okaref_reg.spice
 
 stimulus: okaref/stimulus.py
 	$(PYTHON) -m okaref.stimulus build/stimulus
+
+# ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+
+build/model/okaref.osdi: model/okaref.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/okaref.osdi
 
 # ----------------------------------------------------------------------------
 # Core layout
@@ -87,7 +97,6 @@ plots:
 # Register bench and flow
 # ----------------------------------------------------------------------------
 
-# The model's build rule comes with model/okaref.va.
 logic: build/model/okaref.osdi
 	signoff sim signoff/okaref.toml logic --corner tt
 
