@@ -72,8 +72,11 @@ reason for none, and the run or test that covers it.
        bench temperature.
      - serious
      - The trim bench sweeps temperature at 3.0 and 3.6 V and VDD at 27 C.
-       The model bench is not built yet.
-     - trim bench; model row pending
+       The model bench fits its temperature and supply terms at 27 C and
+       3.3 V and compares the model with the whole macro at the corner's
+       own temperature and supply (-40 C and 3.0 V at slow, 85 C and 3.6 V
+       at fast).
+     - trim bench; model_full_scale row at tt, slow and fast
    * - R8
      - A series injection at the amplifier output, the loop's high-impedance
        node, overstates the phase margin.
@@ -223,8 +226,10 @@ following table lists each failing case in the same form.
      - serious
      - The bench probes the drain of the one-unit group, labelled in the
        layout's top cell, as xcore.xhi0_0_drain (the name checked with
-       signoff extract).
-     - function rows; the swapped_msb_lines fault
+       signoff extract). The model bench reads group currents, not unit
+       currents, from 0 V sources in the network returns agndp and agndn
+       while the groups are switched off one at a time.
+     - function rows; the swapped_msb_lines fault; model_full_scale row
    * - P2
      - A resistance in the shared return moves both outputs alike, while
        each network's own return r sets every carry, and capacitance-only
@@ -240,8 +245,15 @@ following table lists each failing case in the same form.
    * - P3
      - The planted model fault would touch no block run.
      - serious
-     - Not built yet (the model is part of the next issue).
-     - the pending list
+     - The model bench takes transistor full scale from a whole-macro run
+       (okaref.spice with the register and the 19 level shifters), while
+       its block runs drive the trim lines directly. The fault
+       swapped_trim_r0_bits swaps the level shifters of trim_r0 bits 3 and
+       0, which differ at the middle code 8, so the macro runs at code 1.
+       On a patched copy at tt the macro read 552.60 mV against the
+       model's 512.15 mV, a difference of 40.45 mV (signoff sim of the
+       model bench).
+     - the fault run of okaref.toml
    * - P4
      - The CPU split could not hold with the supply-ramp starts and the
        extracted core.

@@ -492,3 +492,34 @@ slow mismatch sample 1 at Q1 at 65.9 and 67.5 us, as KLU does.
 The CI run of commit 80bff81 then took 116.0 CPU minutes (benches 106.7,
 function fault 5.0, core checks 4.3) and 24.8 minutes on 8 cores, with no
 run over 8.0 minutes.
+
+28 Model bench readings fell into gmin stepping
+===============================================
+
+The first model bench read each group current with its bit alone, one DC
+operating point a code from the started-up state at code 1023. In tt
+mismatch sample 1, every step that switched a group back on sent Newton
+into gmin stepping for about 30 s, and the sample took 1.45 minutes. The
+unit select nets follow the code, so their guesses from the start-up at
+code 1023 held the switches of the wrong side half on. The sweep now starts
+at code 1023 and turns the groups off one at a time (1023, 1022, 1020 and so
+on to 512, then 0), each current, network and weight is read from the
+change at its step, and the select nets get no guess. The currents agree
+with the bit-alone readings within 4 ppm, and no run since has needed gmin
+stepping. The output resistance is read at code 1023 for the same reason.
+
+29 Flow power grid on a small core
+==================================
+
+With the stock 25 % utilisation the register's core is 44 um wide, too
+narrow for the platform's TopMetal1 straps, and the power grid step
+stopped with PDN-0185. The core is filled to 10 % instead.
+
+30 A co-simulation that could not start passed as a run
+=======================================================
+
+When d_cosim cannot open its compiled Icarus image, ngspice prints a
+message, leaves the register's outputs idle and exits with status 0, and
+one such run with an open standard input hung for 10 minutes. The logic
+bench now gives every tool an empty standard input and fails on that
+message as on any error.
