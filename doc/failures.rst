@@ -500,11 +500,11 @@ The first model bench read each group current with its bit alone, one DC
 operating point a code from the started-up state at code 1023. In tt
 mismatch sample 1, every step that switched a group back on sent Newton
 into gmin stepping for about 30 s, and the sample took 1.45 minutes. The
-unit select nets follow the code, so their guesses from the start-up at
-code 1023 held the switches of the wrong side half on. The sweep now starts
-at code 1023 and turns the groups off one at a time (1023, 1022, 1020 and so
-on to 512, then 0), each current, network and weight is read from the
-change at its step, and the select nets get no guess. The currents agree
+cause was not traced further than the step that turns a group on. The
+sweep now starts at code 1023 and turns the groups off one at a time (1023,
+1022, 1020 and so on to 512, then 0), each current, network and weight is
+read from the change at its step, and the unit select nets, which follow
+the code, get no guess from the start-up state. The currents agree
 with the bit-alone readings within 4 ppm, and no run since has needed gmin
 stepping. The output resistance is read at code 1023 for the same reason.
 
