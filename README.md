@@ -64,14 +64,15 @@ ramps at tt and slow stop in the simulator.
 
 ## Running it
 
-On a machine with ngspice 45, Yosys, the IHP SG13G2 kit under `$PDK_ROOT` and
-the `signoff` command, the whole check runs with
+On a machine with ngspice 45, Yosys, Icarus Verilog, OpenVAF, OpenROAD with
+the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
+`$PDK_ROOT` and the `signoff` command, the whole check runs with
 
     bash .ci/run
 
 which installs the Python packages, builds the register netlist, the bench
-stimulus and the core's layout, runs the tests and then `signoff run` on every
-configuration in `signoff/`: `okaref.toml` for the whole circuit and
+stimulus, the Verilog-A model and the core's layout, runs the tests and then
+`signoff run` on every configuration in `signoff/`: `okaref.toml` for the whole circuit and
 `okaref_core.toml` for the drawn core (DRC, LVS, extraction and its group
 currents). The layout script needs KLayout's Python module, found through
 `$PYTHON_EXE`. These make targets serve day-to-day work:
@@ -79,6 +80,10 @@ currents). The layout script needs KLayout's Python module, found through
 | Command               | What it does |
 |-----------------------|--------------|
 | `make sim`            | runs the whole circuit at the typical corner and plots its transfer in `doc/transfer.png` |
+| `make model`          | builds the Verilog-A model into `build/model/okaref.osdi` |
+| `make logic`          | runs the register's bench around the model and its reset test |
+| `make flow`           | places and routes the register with the stock OpenROAD flow and times it at slow and fast |
+| `make plots RUN=DIR`  | draws the datasheet's plots from a sign-off run folder |
 | `make layout`         | draws okaref_core into `build/gds/okaref_core.gds` and prints its link and line resistances |
 | `make layoutplot`     | draws `doc/layout.png` from the GDS |
 | `make test`           | runs pytest and the sign-off, then prints the pending list |
@@ -97,9 +102,10 @@ that everything that failed stands in `signoff/pending`.
 | Folder      | Contents |
 |-------------|----------|
 | `cells/`    | one hand-written SPICE subcircuit a block |
-| `rtl/`      | the input register and its Yosys script |
+| `rtl/`      | the input register, its Yosys script, testbenches (`tb/`) and flow settings (`flow/`) |
+| `model/`    | the Verilog-A model of the macro |
 | `benches/`  | ngspice decks of the sign-off benches |
-| `okaref/`   | measurement, trim procedure, stimulus and netlist writer (Python) |
+| `okaref/`   | measurement, trim procedure, command benches, stimulus and netlist writer (Python) |
 | `scripts/`  | datasheet plots, the results table and bench CPU times from a sign-off run |
 | `tests/`    | pytest tests, test cases and planted faults |
 | `layout/`   | the klayout.db script that draws okaref_core |
