@@ -8,7 +8,7 @@ KIT      := $(PDK_ROOT)/ihp-sg13g2
 STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl stimulus model test signoff sim linearity-ends logic flow clean
+.PHONY: all rtl stimulus model test signoff sim linearity-ends model-linearity model-spectrum logic flow clean
 
 all: rtl stimulus layout model
 
@@ -110,6 +110,14 @@ flow:
 # DNL and INL at both ends of both trims and at the middle codes, 10 samples
 linearity-ends: all
 	signoff sim records/okaref.toml linearity_ends --corner tt --samples 10 --out build/records/linearity_ends -j $(or $(JOBS),2)
+
+# every code through the model, 30 samples at each corner
+model-linearity: all
+	signoff sim records/okaref.toml model_linearity --corner tt,slow,fast --samples 30 --out build/records/model_linearity -j $(or $(JOBS),2)
+
+# 8192-sample sine through the model, 10 samples
+model-spectrum: all
+	signoff sim records/okaref.toml model_spectrum --corner tt --samples 10 --out build/records/model_spectrum -j $(or $(JOBS),2)
 
 # ----------------------------------------------------------------------------
 # Crossings of the specification's ranges, outside CI
