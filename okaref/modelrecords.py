@@ -21,6 +21,11 @@ from okaref import measure, modelbench, modelfit, stimulus, trim, trimbench
 # 827 is prime, so 827 cycles in 8192 samples is coherent (1.0095 MHz)
 LONG_SAMPLES = 8192
 LONG_CYCLES = 827
+
+# The second half of this sine is the complement of the first, except at
+# its zero crossing, and v(c) + v(1023 - c) is full scale for any bit
+# weights. The model's even harmonics therefore cancel, and hd2 and hd4
+# read the stimulus floor of about -126 dBc.
 HARMONICS = range(2, 6)
 
 
