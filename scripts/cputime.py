@@ -17,10 +17,16 @@ from pathlib import Path
 
 
 def run_minutes(folder):
-    """Minutes of each run under folder, from its command and log times."""
+    """Minutes of each run under folder, from its command and log times.
+
+    A fault's folder holds the log of the whole patched run beside the runs
+    of its spec folder, so only runs inside a spec folder are counted.
+    """
     minutes = []
     commands = sorted(Path(folder).rglob("run.log.cmd")) + sorted(Path(folder).rglob("command.log.cmd"))
     for command in commands:
+        if "spec" not in command.parts:
+            continue
         log = command.with_name(command.name[:-len(".cmd")])
         if not log.exists():
             raise SystemExit(f"{log}: missing, so the run's time is unknown")
