@@ -101,18 +101,10 @@ BTN      0  outn  I = {TEST_UA}u*v(test)
 class BlockSimulator(trimbench.Simulator):
     """The trim bench's DC process on the block deck, with a code step."""
 
-    def __init__(self, where, header, netlist, guesses):
-        self.where = Path(where)
-        self.where.mkdir(exist_ok=True)
-        (self.where / "run.sp").write_text(block_deck(header, netlist, guesses))
-        self.log = self.where / "run.log"
-        self.log.write_text("")
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", "run.sp"], cwd=self.where, text=True, bufsize=1,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.count = 0
-        self.run(["set num_threads=1", "set noaskquit",
-                  "save v(outp) v(outn) v(vdd) v(codestep) v(code_r0) v(code_r12) i(vretp) i(vretn)"])
+    VECTORS = "v(outp) v(outn) v(vdd) v(codestep) v(code_r0) v(code_r12) i(vretp) i(vretn)"
+
+    def deck(self, header, netlist, guesses):
+        return block_deck(header, netlist, guesses)
 
     def at_code(self, code):
         self.run([f"alter vcode dc = {CODE_LIST.index(code)}"])
@@ -294,25 +286,30 @@ def read_model_codes(path):
     return {"codes": CODE_LIST, "outp": data[:, 1], "outn": data[:, 3]}
 
 
-def model_sine(folder, parameters, vdd, vddd):
-    """The model's outp, settled once a period, on the quantised sine."""
-    where = folder / "model_sine"
-    codes = modelfit.sine_codes()
-    period = 1 / modelfit.SAMPLE_RATE
-    stop = len(codes) * period
+def code_sources(codes, period):
+    """Code bit sources at the VDDD level, one code a period, through the bench's source resistance."""
     lines = []
     for bit in range(modelfit.BITS):
         changes = [(index * period, (int(code) >> bit) & 1) for index, code in enumerate(codes)]
         points = stimulus.level_points(changes, 1, 0)
         lines += [f"VC{bit}    c{bit}_s     0  {stimulus.pwl([(t, f'{{vddd*{v}}}') for t, v in points])}",
                   f"RC{bit}    c{bit}_s     code{bit}  {stimulus.SOURCE_OHMS}"]
+    return "\n".join(lines)
+
+
+def model_sine(folder, parameters, vdd, vddd):
+    """The model's outp, settled once a period, on the quantised sine."""
+    where = folder / "model_sine"
+    codes = modelfit.sine_codes()
+    period = 1 / modelfit.SAMPLE_RATE
+    stop = len(codes) * period
     text = f"""* model: compiled model on a quantised full-scale sine at 10 MS/s
 .param vddd = {vddd}
 {model_instance(trim.MIDDLE)}
 {model_card(parameters)}
 VDD    vdd    0  {vdd}
 VDDD   vddd   0  {vddd}
-{chr(10).join(lines)}
+{code_sources(codes, period)}
 CLP    outp   0  {CLOAD}
 CLN    outn   0  {CLOAD}
 

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from okaref import measure, modelbench, modelfit, stimulus, trim, trimbench
+from okaref import measure, modelbench, modelfit, trim, trimbench
 
 # 827 is prime, so 827 cycles in 8192 samples is coherent (1.0095 MHz)
 LONG_SAMPLES = 8192
@@ -121,16 +121,6 @@ def sample_blocks(folder, header, netlist):
     return blocks, modelbench.model_parameters(blocks, rout)
 
 
-def code_sources(codes, period):
-    lines = []
-    for bit in range(modelfit.BITS):
-        changes = [(index * period, (int(code) >> bit) & 1) for index, code in enumerate(codes)]
-        points = stimulus.level_points(changes, 1, 0)
-        lines += [f"VC{bit}    c{bit}_s     0  {stimulus.pwl([(t, f'{{vddd*{v}}}') for t, v in points])}",
-                  f"RC{bit}    c{bit}_s     code{bit}  {stimulus.SOURCE_OHMS}"]
-    return "\n".join(lines)
-
-
 def clocked_model(folder, name, title, parameters, codes, vdd, vddd):
     """Settled outp of the compiled model for each code, one code a period.
 
@@ -146,7 +136,7 @@ def clocked_model(folder, name, title, parameters, codes, vdd, vddd):
 {modelbench.model_card(parameters)}
 VDD    vdd    0  {vdd}
 VDDD   vddd   0  {vddd}
-{code_sources(codes, period)}
+{modelbench.code_sources(codes, period)}
 CLP    outp   0  {modelbench.CLOAD}
 CLN    outn   0  {modelbench.CLOAD}
 

@@ -42,6 +42,7 @@ DRIFT_HOT = trim.HOT_C
 DRIFT_COLD = -40.0
 DRIFT_STEPS = 14
 REPEAT_TOLERANCE_MV = 0.01
+CODE_VECTORS = "v(outp) v(vdd) v(code_r0) v(code_r12)"
 DRIFT_FILE = "drift.txt"
 
 # Nodes left out of the guesses. The bench's own sources fix the trim lines
@@ -248,18 +249,22 @@ class Simulator:
     """
 
     MARK = "okaref-trim-batch-done"
+    VECTORS = CODE_VECTORS
 
     def __init__(self, where, header, netlist, guesses):
         self.where = Path(where)
         self.where.mkdir(exist_ok=True)
-        (self.where / "run.sp").write_text(deck(header, netlist, guesses=guesses))
+        (self.where / "run.sp").write_text(self.deck(header, netlist, guesses))
         self.log = self.where / "run.log"
         self.log.write_text("")
         self.process = subprocess.Popen(
             ["ngspice", "-p", "run.sp"], cwd=self.where, text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.count = 0
-        self.run(["set num_threads=1", "set noaskquit", f"save {CODE_VECTORS}"])
+        self.run(["set num_threads=1", "set noaskquit", f"save {self.VECTORS}"])
+
+    def deck(self, header, netlist, guesses):
+        return deck(header, netlist, guesses=guesses)
 
     def run(self, lines):
         """Send control lines, wait until ngspice has done them, and check its output."""
@@ -404,9 +409,6 @@ def read_sweep(path):
     """A sweep as rows of (swept value, full scale in mV, supply in V)."""
     data = measure.read_columns(path, 4)
     return np.column_stack([data[:, 0], data[:, 1] * 1e3, data[:, 3]])
-
-
-CODE_VECTORS = "v(outp) v(vdd) v(code_r0) v(code_r12)"
 
 
 def code_rows(path, expected):

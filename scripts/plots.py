@@ -249,6 +249,8 @@ def plot_spectrum(source, target):
     axis.plot(spur / 1e6, -sfdr, "o", markersize=4, color="C3")
     axis.axhline(-sfdr, color="C3", lw=0.8, ls="--")
     axis.set_xlim(0, NYQUIST_HZ / 1e6)
+    # nearly empty bins reach -300 dBc, so the floor shown is cut at -160
+    axis.set_ylim(-160, 5)
     style(axis, "frequency (MHz)", "level (dBc)")
     axis.set_title(f"1.01 MHz full-scale sine at 10 MS/s, SFDR {sfdr:.1f} dBc at "
                    f"{spur / 1e6:.2f} MHz", fontsize=10)

@@ -127,6 +127,15 @@ def text(found, sampled):
     return f"{number(min(found))} to {number(max(found))} ({len(found)})"
 
 
+def row_corners(spec, corner_names):
+    """The corners that a row runs at: a sampled row without a corner list runs at tt alone."""
+    if "corners" in spec:
+        return spec["corners"]
+    if "samples" in spec:
+        return [TYPICAL]
+    return corner_names
+
+
 def limit_text(spec):
     parts = []
     if "min" in spec:
@@ -145,7 +154,7 @@ def corner_table(run, status, corner_names, specs):
         if not bench_ran(run, spec):
             cells = ["not built"] * len(corner_names)
         else:
-            corners = spec.get("corners", corner_names)
+            corners = row_corners(spec, corner_names)
             cells = []
             for corner in corner_names:
                 if corner not in corners:
@@ -195,7 +204,7 @@ def summary(run, spec, corner_names):
     """
     if not bench_ran(run, spec):
         return ["not run"] * 4
-    corners = spec.get("corners", corner_names)
+    corners = row_corners(spec, corner_names)
     every = []
     for corner in corner_names:
         if corner in corners:

@@ -180,3 +180,10 @@ def test_corner_table(capsys):
     assert "| drift | <= 80 ppm/C | 9.1 to 13.6 (3) | 7.9 to 20.5 (2) | 6.9 | met |" in lines
     assert "| settling | <= 80 ns | 63.06 | 68.71 | 56.8 | met |" in lines
     assert "| function | <= 1 LSB | not built | not built | not built | open |" in lines
+
+
+def test_sampled_row_without_corners_runs_at_tt_alone():
+    names = ["tt", "slow", "fast"]
+    assert results.row_corners({"samples": 10}, names) == ["tt"]
+    assert results.row_corners({"samples": 10, "corners": ["slow", "tt"]}, names) == ["slow", "tt"]
+    assert results.row_corners({}, names) == names
