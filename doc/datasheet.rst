@@ -17,12 +17,14 @@ one RL unit to ground, the upper half into its top node, so
 
 and outn carries the complement from an identical network. Every unit conducts
 at all times. A register clocks the code in the VDDD domain, and 19 level
-shifters carry the code and the static trim pins to VDD.
+shifters carry the code and the static trim pins to VDD. A Verilog-A model
+of the macro, fitted at each corner from the transistor blocks, serves
+system simulation (section 9).
 
 2 Pins
 ======
 
-The macro has the pins below. Logic inputs are in the VDDD domain.
+The macro has the pins below. Logic inputs swing from VSS to VDDD.
 
 .. list-table::
    :header-rows: 1
@@ -30,54 +32,71 @@ The macro has the pins below. Logic inputs are in the VDDD domain.
    * - Pin
      - Direction
      - Range
+     - Load
      - Function
    * - VDD
      - supply
      - 3.0 to 3.6 V
+     - 0.60 mA at tt
      - reference, arrays, switches, level-shifter outputs
    * - VDDD
      - supply
      - 1.08 to 1.32 V
+     -
      - input register and level-shifter inputs
    * - VSS
      - ground
      -
-     - common ground; the networks return on their own line
+     -
+     - common ground; the networks return on their own lines agndp and
+       agndn, which join it at the pin
    * - clk
      - input
      - up to 10 MHz
+     - ten sg13g2_dfrbpq_1 clock pins (2.8 fF each in the kit's typical
+       Liberty)
      - code is sampled on the rising edge
    * - rst_n
      - input
      -
-     - asynchronous reset, low clears the code register
+     - ten RESET_B pins (5.1 fF each)
+     - asynchronous reset, low clears the code register to 0
    * - code[9:0]
      - input
-     -
-     - input code
+     - changes until the falling clock edge
+     - one D pin each (1.4 fF)
+     - input code, code[9] the MSB
    * - trim_r0[3:0]
      - input
      - static
+     - one level-shifter input each (an sg13_hv_nmos gate of 6 by 0.45 um
+       and an inverter)
      - selects the R0 tap, 16 steps of a third of a segment
    * - trim_r12[4:0]
      - input
      - static
+     - as trim_r0
      - bypasses R1 and R2 segments, 32 steps of half a segment
    * - outp
      - output
      - 0 to 511.5 mV
-     - DAC output, Rout 2.5 kOhm, for a load of 2 pF and no DC load
+     - 2 pF and no DC load
+     - DAC output, Rout 2.5 kOhm
    * - outn
      - output
      - 0 to 511.5 mV
-     - 511.5 mV minus outp
+     - 2 pF and no DC load
+     - 511.5 mV minus outp, Rout 2.5 kOhm
 
 3 Operating conditions
 ======================
 
-The benches run the three corners below. Q2 runs at a VBE of about 0.54 V at
-85 C, below the 0.65 V stated as the lower end of the npn13G2 card's range,
-whose forward Gummel data start at 0.3 V.
+The benches run the three corners below, with both ends of the temperature
+range and of the supply range. The trim bench also sweeps VDD from 3.0 to
+3.6 V at every corner and temperature from -40 to 85 C at both supplies.
+Q2 runs at a VBE of about 0.54 V at 85 C, below the 0.65 V stated as the
+lower end of the npn13G2 card's range, whose forward Gummel data start at
+0.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -110,158 +129,236 @@ whose forward Gummel data start at 0.3 V.
 4 Results
 =========
 
-All figures in this section are from the CI run of commit 80bff81 on
-2026-12-24 (``.ci/run`` on a clean clone, ``signoff run
-signoff/okaref.toml``). okaref_core is the extracted layout (section 6) in
-every bench, and the other blocks are schematics with junction areas and
-estimated wire loads. A range is the lowest to highest value over the
-mismatch samples, with their count. The startup row gives the 1 us ramp at
-tt and slow and the 1 us and 100 us ramps at fast; the 100 us ramps at tt
-and slow stop in the simulator and stand in the pending list with
-startup_mismatch and the rows not built yet (Design failures, entries 24,
-26 and 27).
+The figures below are from the CI run of commit 7d2b442 on 2026-12-24
+(``.ci/run`` on a clean clone, ``signoff run signoff/okaref.toml``, verdict
+SIGNOFF OPEN), as printed by ``python3 scripts/results.py --summary
+build/signoff/okaref``. Minimum and maximum are taken over every corner and
+mismatch sample of the row, and the typical value is the tt run or the
+median over the tt samples. The source is the model for the model's rows,
+the extracted okaref_core for the array's rows, and otherwise the
+transistor benches, in which okaref_core is extracted (section 7) and the
+other blocks are schematics with junction areas and estimated wire loads.
+Two of the six start-up runs (the 100 us ramps at tt and slow) and three of
+the five start-up mismatch samples stop in the simulator, so startup and
+startup_mismatch stand in the pending list with what they measured (Design
+failures, entries 24, 26 and 27). Every other binding row is met.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - tt
-     - slow
-     - fast
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Runs
+     - Source
      - Status
    * - function_typical
-     - ≤ 1 LSB
+     - ≤ 1
      - 0.0234
-     - 
-     - 
+     - 0.0234
+     - 0.0234
+     - LSB
+     - 1
+     - transistors
      - met
    * - function
-     - ≤ 1 LSB
+     - ≤ 1
+     - 0.019
      - 0.0234
      - 0.024
-     - 0.019
+     - LSB
+     - 3
+     - transistors
      - met
    * - full_scale
-     - ≥ -2, ≤ 2 mV
-     - -1.109 to 0.9549 (10)
-     - -0.8498 to 0.568 (10)
-     - -0.9782 to 1.01 (10)
+     - ≥ -2, ≤ 2
+     - -1.109
+     - -0.2695
+     - 1.01
+     - mV
+     - 30
+     - transistors
      - met
    * - full_scale_untrimmed
-     - stretch mV
-     - -4.607 to 6.13 (10)
-     - -1.866 to 8.893 (10)
-     - -6.33 to 4.383 (10)
-     - stretch, printed
+     - reported
+     - -6.33
+     - -0.374
+     - 8.893
+     - mV
+     - 30
+     - transistors
+     - printed
    * - drift
-     - ≤ 80 ppm/C
-     - 6.432 to 23.82 (10)
-     - 7.863 to 23.67 (10)
-     - 6.862 to 20.95 (10)
+     - ≤ 80
+     - 6.432
+     - 13.01
+     - 23.82
+     - ppm/C
+     - 30
+     - transistors
      - met
    * - supply_sensitivity
-     - ≤ 1 mV
-     - 0.0098 to 0.0273 (10)
-     - 0.0055 to 0.0273 (10)
-     - 0.0072 to 0.0279 (10)
+     - ≤ 1
+     - 0.0055
+     - 0.01955
+     - 0.0279
+     - mV
+     - 30
+     - transistors
      - met
    * - supply_current
-     - ≤ 1 mA
+     - ≤ 1
      - 0.6009
-     - 
-     - 
+     - 0.6009
+     - 0.6009
+     - mA
+     - 1
+     - transistors
      - met
    * - dnl
-     - ≤ 1 LSB
-     - 0.0509 to 0.4858 (30)
-     - 0.06658 to 0.4909 (30)
-     - 0.05336 to 0.4797 (30)
+     - ≤ 1
+     - 0.0509
+     - 0.2361
+     - 0.4909
+     - LSB
+     - 90
+     - extracted array
      - met
    * - inl
-     - ≤ 3 LSB
-     - 0.03727 to 0.262 (30)
-     - 0.04115 to 0.2881 (30)
-     - 0.03527 to 0.2428 (30)
+     - ≤ 3
+     - 0.03527
+     - 0.1488
+     - 0.2881
+     - LSB
+     - 90
+     - extracted array
      - met
    * - dnl_stretch
-     - ≤ 0.5, stretch LSB
-     - 0.0509 to 0.4858 (30)
-     - 0.06658 to 0.4909 (30)
-     - 0.05336 to 0.4797 (30)
-     - stretch, printed
+     - ≤ 0.5 (stretch)
+     - 0.0509
+     - 0.2361
+     - 0.4909
+     - LSB
+     - 90
+     - extracted array
+     - printed
    * - settling
-     - ≤ 80 ns
+     - ≤ 80
+     - 56.8
      - 63.06
      - 68.71
-     - 56.8
+     - ns
+     - 3
+     - extracted array
      - met
    * - loop_phase_margin
-     - ≥ 60 deg
-     - 80.27
+     - ≥ 60
      - 79.64
-     - 80.2
+     - 80.27
+     - 80.27
+     - deg
+     - 3
+     - transistors
      - met
    * - startup
-     - ≤ 50 us
-     - 6.314 / stops
-     - 5.766 / stops
-     - 6.337 / 3.233
+     - ≤ 50
+     - 3.233
+     - 6.314
+     - 6.337
+     - us
+     - 4 of 6
+     - transistors
      - open, listed
    * - model_full_scale
-     - ≤ 1 mV
-     - not built
-     - not built
-     - not built
-     - open, not built
+     - ≤ 1
+     - 0.000831
+     - 0.000831
+     - 0.00689
+     - mV
+     - 3
+     - model against transistors
+     - met
    * - sfdr
-     - ≥ 60, stretch dBc
-     - not built
-     - not built
-     - not built
-     - stretch, not built
+     - ≥ 60 (stretch)
+     - 72.34
+     - 76.63
+     - 76.94
+     - dBc
+     - 10
+     - model
+     - printed
    * - logic_bench
      - ≤ 0
-     - not built
-     - not built
-     - not built
-     - open, not built
+     - 0
+     - 0
+     - 0
+     -
+     - 1
+     - logic
+     - met
    * - logic_reset
      - ≤ 0
-     - not built
-     - not built
-     - not built
-     - open, not built
+     - 0
+     - 0
+     - 0
+     -
+     - 1
+     - logic
+     - met
    * - flow_violations
      - ≤ 0
-     - not built
-     - not built
-     - not built
-     - open, not built
+     - 0
+     - 0
+     - 0
+     -
+     - 1
+     - flow
+     - met
    * - flow_setup_slack
-     - ≥ 0 ns
-     - not built
-     - not built
-     - not built
-     - open, not built
+     - ≥ 0
+     - 19.27
+     - 19.27
+     - 19.27
+     - ns
+     - 1
+     - flow
+     - met
    * - flow_hold_slack
-     - ≥ 0 ns
-     - not built
-     - not built
-     - not built
-     - open, not built
+     - ≥ 0
+     - 0.2332
+     - 0.2332
+     - 0.2332
+     - ns
+     - 1
+     - flow
+     - met
    * - startup_mismatch
-     - ≤ 50 us
-     - 
-     - 3.145 to 3.327 (2 of 5 samples; 3 stop)
-     - 
+     - ≤ 50
+     - 3.145
+     -
+     - 3.327
+     - us
+     - 2 of 5
+     - transistors
      - open, listed
    * - trim_ends
-     - ≤ 0.3 mV
+     - ≤ 0.3
      - 0.0161
-     - 
-     - 
+     - 0.0161
+     - 0.0161
+     - mV
+     - 1
+     - transistors
      - met
+
+5 Curves
+========
+
+The plots are drawn by ``make plots`` from the same CI run, each from its
+tt run or its first tt sample.
 
 The function bench runs the whole macro with its register at 10 MS/s. Its
 worst settled error is 0.0234, 0.0240 and 0.0190 LSB at tt, slow and fast,
@@ -271,6 +368,24 @@ reads each code with a step control ten times looser than its start-up,
 which moved the worst code by 0.023 LSB at tt (Design failures, entry 27).
 
 .. image:: transfer.png
+
+DNL and INL of tt mismatch sample 1, computed from its measured bit weights
+on the extracted core at the middle trim codes. The 511 to 512 carry sets
+the DNL.
+
+.. image:: linearity.png
+
+Full scale of tt mismatch sample 1 after trim (codes 7 and 16), from -40 to
+85 C at 3.0 and 3.6 V. Its box drift is 13.5 and 13.6 ppm/C and its
+full-scale error at 27 C is +0.35 mV.
+
+.. image:: drift.png
+
+The code 0 to 1023 step into 2 pF at tt on the extracted core. outp settles
+to 0.25 mV in 61.0 ns and outn in 61.0 ns. The slowest of the four steps is
+outn from 1023 to 0, 63.1 ns.
+
+.. image:: step.png
 
 The reference loop has a 94.5 dB loop gain at DC and crosses over at
 158 kHz at tt with 80.3 degrees of margin, both arrays on vbp.
@@ -282,13 +397,7 @@ supply ramp.
 
 .. image:: startup.png
 
-DNL and INL of the slow mismatch sample with the largest DNL (sample 5),
-computed from its measured bit weights at the middle trim codes: the 511 to
-512 carry sets the DNL.
-
-.. image:: linearity.png
-
-5 Blocks
+6 Blocks
 ========
 
 Each block is one SPICE subcircuit in ``cells/``.
@@ -305,7 +414,7 @@ Each block is one SPICE subcircuit in ``cells/``.
    * - okaref_core
      - 2 x 31 units in groups of 1, 2, 4, 8 and 16, 16 dummy stacks, and two
        networks of 128 rppd segments (w = 4 um, l = 4.55 um) each, with
-       their own returns agndp and agndn; drawn (section 6)
+       their own returns agndp and agndn; drawn (section 7)
    * - okaref_banba
      - Q1 of 8 and Q2 of 64 npn13G2 instances with selft = 0, R0 of 13 1/3
        segments plus a 16-tap trim string read by the amplifier input through
@@ -325,7 +434,7 @@ Each block is one SPICE subcircuit in ``cells/``.
      - parents, with estimated wire loads on the output lines outside the
        drawn core
 
-6 Layout
+7 Layout
 ========
 
 okaref_core is drawn by ``layout/okaref_core.py`` (``make layout``) from the
@@ -383,7 +492,7 @@ at every carry, so each return must reach the join with at most 0.1 Ohm of
 its own metal (0.04 LSB). A shared resistance after the join moves both
 outputs alike, since the two returns carry a constant 397 uA together.
 
-7 Trim
+8 Trim
 ======
 
 The amplifier holds the selected R0 tap at VBE1, so Q2's current also flows
@@ -407,11 +516,11 @@ over -40 to 85 C is smallest. It refuses a missing, repeated, non-finite or
 implausible reading and a probe that moves full scale the wrong way
 (``okaref/trim.py``). The trim_ends bench compares the fit with transistor
 full scale at the four end pairs of both trims. In the CI run of commit
-80bff81 at tt it lies within 0.016 mV of transistors at all eight end
+7d2b442 at tt it lies within 0.016 mV of transistors at all eight end
 points, 27 and 85 C.
 
 The untrimmed 27 to 85 C slope and the chosen codes of every sample are
-given below, from the CI run of commit 80bff81. The procedure stays within
+given below, from the CI run of commit 7d2b442. The procedure stays within
 codes 7 to 10 of trim_r0 and 15 to 19 of trim_r12.
 
 .. list-table::
@@ -442,24 +551,252 @@ trim_r0 = 0, 8, 15 and trim_r12 = 0, 16, 31, against 0.486 and 0.262 LSB at
 the middle codes. In any one sample DNL moves by at most 0.019 LSB and INL
 by at most 0.012 LSB.
 
-8 Benches
-=========
+9 Model
+=======
+
+``model/okaref.va`` is a continuous-time Verilog-A model of the macro from
+the register's outputs to outp and outn, built with OpenVAF (``make
+model``, into ``build/model/okaref.osdi``) and loaded in ngspice with
+``pre_osdi``. It holds no events, since OpenVAF compiles cross, timer and
+transition but gets them wrong. Each output is a Thevenin source behind its
+output resistance,
+
+    V(outp) = rl_p (IL + ratio_p IH) F   behind rout_p
+
+where IL and IH are the currents of the selected lower and upper groups,
+and outn carries the complementary selection through rl_n, ratio_n and
+rout_n. Every code and trim pin is read against VDDD/2 through a smooth
+switch 0.5 (1 + tanh((V - VDDD/2) / 20 mV)), so the bench's own edges shape
+each step. The full-scale factor is
+
+    F = (1 + a1 (T - 27) + a2 (T - 27)^2) (1 + s1 (VDD - 3.3)) FS(i, j) / FS(8, 16)
+
+with FS(i, j) = C + A P(i, j) + B / R(j), the trim procedure's circuit
+model (section 8). The model is instantiated as
+
+    N1 vdd vddd vss code0 ... code9 trim_r0_0 ... trim_r0_3 trim_r12_0 ... trim_r12_4 outp outn okaref_model
+
+and its parameters are listed below. At their defaults the model is the
+ideal part at 27 C, 3.3 V and the middle trim codes, with outp at code
+x 0.5 mV behind 2.5 kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - i_lo0 to i_lo4, i_hi0 to i_hi4
+     - 2^k x 6.4 uA
+     - group currents of the lower and upper arrays at 27 C and 3.3 V
+   * - rl_p, rl_n
+     - 78.125 Ohm
+     - RL of each network
+   * - ratio_p, ratio_n
+     - 32
+     - (RM + RL) / RL of each network
+   * - rout_p, rout_n
+     - 2.5 kOhm
+     - output resistance
+   * - a1, a2
+     - 0
+     - full-scale temperature terms, 1/C and 1/C^2 about 27 C
+   * - s1
+     - 0
+     - full-scale supply term, 1/V about 3.3 V
+   * - trim_c, trim_a, trim_b
+     - -0.246, 2820.7, 34516 mV
+     - C, A and B of the trim model, from the tt part
+   * - width
+     - 20 mV
+     - width of the logic switch
+
+The model bench (``okaref/modelbench.py``) fits every parameter at its own
+corner from block runs of the reference and the extracted core in DC at
+27 C and 3.3 V. A 0 V source in each network return reads the group
+currents while the groups are switched off one at a time from code 1023,
+and the same steps give each network's RL and ratio. A 10 uA test current
+gives each output resistance, a temperature sweep from -40 to 85 C at
+3.3 V gives a1 and a2, a supply sweep from 3.0 to 3.6 V gives s1, and the
+trim procedure's three readings at 27 C give C, A and B. The model then runs
+at the corner's own temperature and supply, and its full scale is compared
+with the whole macro's, which is simulated in the same bench with the
+register, the 19 level shifters and the wiring capacitors of the extracted
+core, started from a supply ramp and loaded with code 1023 through the
+register. Each mismatch sample at tt fits its own group currents and
+networks and runs the model on a quantised full-scale 1.01 MHz sine at
+10 MS/s (101 cycles in 1000 samples) into 2 pF. The output is read 90 ns
+into each period and its 1000 points give the spectrum.
+
+The model bench's figures at each corner are given below, from the CI run
+of commit 7d2b442. Full scale is at code 1023 and the middle trim codes.
+The block figure is at 27 C and 3.3 V, and the model and the whole macro
+are at the corner's own temperature and supply, so the slow and fast rows
+test the temperature and supply terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - rl_p, Ohm
+     - 78.09
+     - 85.46
+     - 70.72
+   * - ratio_p
+     - 32.000
+     - 32.000
+     - 32.000
+   * - rout_p, Ohm
+     - 2498.9
+     - 2734.8
+     - 2263.0
+   * - a1, ppm/C
+     - 15.31
+     - 33.57
+     - 3.84
+   * - a2, ppm/C^2
+     - -0.2045
+     - -0.2019
+     - -0.2059
+   * - s1, ppm/V
+     - 38.9
+     - 37.5
+     - 41.4
+   * - worst bit weight, model against block runs, LSB
+     - 0.00026
+     - 0.00029
+     - 0.00023
+   * - block full scale at 27 C and 3.3 V, mV
+     - 512.149
+     - 514.899
+     - 510.416
+   * - model full scale at the corner, mV
+     - 512.149
+     - 513.269
+     - 510.183
+   * - whole-macro full scale at the corner, mV
+     - 512.148
+     - 513.262
+     - 510.189
+   * - model_full_scale, mV
+     - 0.0008
+     - 0.0069
+     - 0.0066
+
+Over the 10 mismatch samples at tt, the SFDR of the 1000-point sine lies
+between 72.3 and 76.9 dBc (sample 3 is the worst), against 76.9 dBc for the
+ideal quantised sine. The spectrum below is that of sample 1.
+
+.. image:: spectrum.png
+
+The model carries no glitch. Its outputs move with the smooth switch and
+the RC of Rout and the load, while the transistor core kicks both outputs at
+the major carry through its wiring (the settling bench's figures are on the
+extracted core). Its SFDR is a static figure of the unit errors.
+
+Two records outside CI use the model on the mismatch samples. ``make
+model-linearity`` runs all 1024 codes through the model fitted to each of
+30 samples at tt, slow and fast (block runs at 27 C and 3.3 V on each
+corner's process). ``make model-spectrum`` runs an 8192-point sine of 827
+cycles (1.0095 MHz) on 10 samples at tt. Each was run once with
+``JOBS=3`` on commit d266ac3, whose only later change is a comment, with
+the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Result
+     - CPU minutes
+   * - model-linearity, 90 runs
+     - worst DNL 0.4846, 0.4858 and 0.4827 LSB at tt, slow and fast, at
+       code 512 in most samples; worst INL 0.2624, 0.2660 and 0.2575 LSB.
+       DNL and INL from the transistor bit weights of each sample differ
+       from the full transfer by at most 5.9e-4 and 3.2e-4 LSB
+     - 48.3
+   * - model-spectrum, 10 runs
+     - SFDR 73.0 to 81.9 dBc, the 3rd harmonic at -105.1 to -73.0 dBc and
+       the 5th at -102.7 to -76.6 dBc. The 2nd and 4th harmonics lie at the
+       floor of the stimulus, since this sine's second half is the
+       complement of its first
+     - 7.8
+
+The full transfer agrees with the linearity bench's method of summing bit
+weights, so the CI rows, which read the bit weights on the extracted core,
+give the same DNL and INL as every code would.
+
+10 Register
+===========
+
+okaref_reg (``rtl/okaref_reg.sv``) holds the code between clock edges, so
+all ten bits reach the switches together. Yosys maps it to ten
+sg13g2_dfrbpq_1 for the transistor benches (``make rtl``).
+
+The logic bench (``okaref/logicbench.py``) runs the register in Icarus
+inside ngspice through d_cosim, with its outputs driving the compiled model
+at its default parameters and 2 pF on each output. It loads 1000 codes of
+seed 2718 at 10 MS/s through 100 Ohm sources with 0.5 ns edges, and asserts
+and releases rst_n both on and between clock edges, six times every 250
+cycles. Each output is read 90 ns after its clock edge and compared, within
+0.25 mV, with the codes that a reference model of the register allows
+there. A release on a clock edge violates recovery, so either code 0 or the
+new code is accepted at that read. The reset test
+(``rtl/tb/okaref_reg_reset_tb.sv``) starts Icarus with every register
+unknown, asserts and releases the reset with the clock held still, and
+counts every output bit that is unknown after the assertion.
+
+The flow bench (``okaref/flow.py``) places and routes the register with the
+kit's stock OpenROAD flow from ``rtl/flow/config.mk`` on one core, with a
+10 MHz clock, CORNERS = slow fast and a 5 % derate (early 0.95, late 1.05).
+The inputs may change until the falling edge and arrive no earlier than
+0.2 ns after the rising one, and the outputs must settle within 20 ns of
+the edge, which leaves the rest of the period to the level shifters and the
+array. The final database is then timed at the slow (1.08 V, 125 C) and the
+fast (1.32 V, -40 C) Liberty, each in its own session with the flow's
+extracted parasitics.
+
+The register's figures from the CI run of commit 7d2b442 are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - codes checked by the logic bench (seed 2718), failures
+     - 1001, 0
+   * - reset checks, unknown outputs after reset
+     - 3, 0
+   * - route violations
+     - 0
+   * - setup slack at slow, fast
+     - 19.27, 19.69 ns
+   * - hold slack at slow, fast
+     - 0.307, 0.233 ns
+
+11 Benches
+==========
 
 The benches below are run by ``signoff run signoff/okaref.toml``, with the
-extracted okaref_core in every one, and ``signoff run
+extracted okaref_core in every transistor bench, and ``signoff run
 signoff/okaref_core.toml`` runs the core's DRC, LVS, extraction, its group
 currents at tt, slow and fast and its layout fault.
 
-The CPU minutes below are from the CI run of commit 80bff81, as printed by
-``python3 scripts/cputime.py`` on the run's spec and fault folders: each
-ngspice run is one thread and ran with at most 8 runs on the 8 cores. The
-whole ``.ci/run`` took 24.8 minutes on 8 cores. The benches took
-106.7 CPU minutes, the function fault 5.0 and the core's checks 4.3,
-116.0 in all, against the 140 planned for this stage and the 180 that CI
-allows. The longest run took 8.0 minutes (a start-up mismatch sample at
-slow), so a 2-core machine needs about 116 / 2 + 8, near 66 minutes, against
-CI's 120. Design failures, entry 27, gives what was changed to get there
-from 211 CPU minutes.
+The CPU minutes below are from the CI run of commit 7d2b442, as printed
+by ``python3 scripts/cputime.py`` on the run's spec and fault folders. Each
+ngspice run is one thread, and the run had the 8 cores to itself. The whole
+``.ci/run`` took 43.6 minutes, and its user and system time, taken by
+``/usr/bin/time`` over every process that it started, was 218.7 minutes.
+The benches took 194.0 CPU minutes, the faults 15.5 and the core's checks
+8.0, 217.5 in all, against the 180 that CI allows, and the longest run took
+13.2 minutes (start-up mismatch sample 3 at slow) against 12. Both limits
+are missed and stand in the pending list. The same benches took 106.7 CPU
+minutes in the CI run of commit 80bff81 and 179.2 here. Each of them took
+1.5 to 1.7 times as long on the same code, so the host's speed accounts
+for most of the rise. The model, logic and flow benches and their faults add 21.6 of
+the 217.5 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -474,59 +811,89 @@ from 211 CPU minutes.
        and full-scale steps at 10 MS/s; KLU solver, trtol 70 once the clock
        runs
      - 3
-     - 16.4
-     - 5.64 / 6.03
+     - 28.1
+     - 9.59 / 10.55
    * - trim
      - start-up, then one ngspice process for the six readings at 27 and
        85 C, the procedure's codes, the VDD sweep, one drift sweep a supply
        and the repeated first reading, 10 samples a corner, without the
        core's wiring capacitors
      - 30
-     - 16.3
-     - 0.52 / 0.89
+     - 26.8
+     - 0.85 / 1.64
    * - trim_ends
      - start-up, readings and the four end pairs at 27 and 85 C, tt
      - 1
-     - 0.5
-     - 0.50
+     - 0.9
+     - 0.89
    * - linearity
      - start-up from a 10 ns supply ramp to 12 us, then 17 codes held 250 ns
        each under a 25 ns step limit, 30 samples a corner
      - 90
-     - 26.4
-     - 0.29 / 0.35
+     - 44.7
+     - 0.49 / 0.59
    * - settling
      - supply-ramp start, code 0 to 1023 and back, 400 ns a step
      - 3
-     - 5.3
-     - 1.73 / 1.84
+     - 8.9
+     - 2.98 / 3.01
    * - current
      - supply-ramp start, supply current over full-scale steps at 10 MS/s
      - 1
-     - 1.7
-     - 1.71
+     - 2.7
+     - 2.73
    * - loop
      - AC loop gain by double injection, KLU solver
      - 3
-     - 1.1
-     - 0.35 / 0.41
+     - 1.6
+     - 0.54 / 0.55
    * - startup
      - 1 and 100 us supply ramps, and 5 samples at slow
      - 11
-     - 39.1
-     - 2.38 / 7.97
+     - 65.5
+     - 3.94 / 13.18
+   * - model
+     - block runs, fit, model at the corner and the whole macro at tt, slow
+       and fast; block runs and the model's sine on 10 samples at tt
+     - 13
+     - 13.6
+     - 0.65 / 2.57
+   * - logic
+     - register in Icarus through d_cosim around the model, and the reset
+       test
+     - 1
+     - 0.1
+     - 0.05
+   * - flow
+     - stock OpenROAD flow on one core and timing at slow and fast
+     - 1
+     - 1.1
+     - 1.11
    * - fault swapped_msb_lines
      - function at tt on the patched copy
      - 1
-     - 5.0
-     - 5.03
-   * - okaref_core checks
-     - DRC, LVS and extraction (19 s), core_groups at tt, slow and fast,
-       and the LVS of the unit_select_neighbour fault
+     - 8.7
+     - 8.73
+   * - fault swapped_trim_r0_bits
+     - model at tt, slow and fast on the patched copy
      - 3
-     - 4.3
-     - 1.28 / 1.30
+     - 6.7
+     - 2.28 / 2.30
+   * - fault reset_bit_high
+     - logic on the patched copy
+     - 1
+     - 0.1
+     - 0.06
+   * - okaref_core checks
+     - DRC, LVS and extraction (26 s), core_groups at tt, slow and fast,
+       and the LVS of the unit_select_neighbour fault (8 s)
+     - 3
+     - 8.0
+     - 2.43 / 2.59
 
-The core's row group_error reads 0.0004, 0.0001 and 0.0015 % at tt, slow
-and fast (at most 1 %), its drawn area is 50,220 um2, and the layout fault
-is caught by LVS, all in the same CI run.
+All three faults of okaref.toml were caught in the same run
+(swapped_msb_lines by function_typical, swapped_trim_r0_bits by
+model_full_scale, reset_bit_high by logic_bench). The core's row
+group_error reads 0.0004, 0.0001 and 0.0015 % at tt, slow and fast (at
+most 1 %), its drawn area is 50,220 um2, and the layout fault is caught by
+LVS, all in the same CI run.

@@ -262,7 +262,11 @@ following table lists each failing case in the same form.
        the clock runs, linearity holds without stops, one ngspice process
        for the trim readings and verification). The CI run of 80bff81 took
        116.0 CPU minutes with the fault and the core's checks, its longest
-       run 8.0 minutes, against 211 and 12.0 in the run of bd3f397.
+       run 8.0 minutes, against 211 and 12.0 in the run of bd3f397. With
+       the model, logic and flow benches and their faults (21.6 minutes)
+       the CI run of 7d2b442 took 217.5 minutes, its longest run 13.2, on a
+       host on which every bench ran 1.5 to 1.7 times as long, so the limit
+       stands in the pending list again.
      - scripts/cputime.py on the CI run, in the datasheet
    * - P5
      - A layout fault in okaref.toml cannot be caught, since that

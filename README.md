@@ -24,41 +24,44 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The table below gives each row of the specification as measured so far.
-okaref_core is drawn and every bench simulates its extracted netlist; the
-other blocks are schematics with junction areas and estimated wire loads.
-Rows that are not met or not built stand in
-[signoff/pending](signoff/pending).
+The table below gives each row of the specification as measured. okaref_core
+is drawn and every bench simulates its extracted netlist; the other blocks
+are schematics with junction areas and estimated wire loads, and the model's
+rows come from the Verilog-A model fitted to those blocks. Rows that are not
+met stand in [signoff/pending](signoff/pending).
 
-All figures are from the CI run of commit 80bff81 on 2026-12-24 (`.ci/run`
-on a clean clone, `signoff run signoff/okaref.toml`, verdict SIGNOFF OPEN),
-as printed by `python3 scripts/results.py build/signoff/okaref`. A range
-gives the lowest and highest value over the mismatch samples, with their
-count; the startup row gives the 1 us and the 100 us ramp, and the 100 us
-ramps at tt and slow stop in the simulator.
+All figures are from the CI run of commit 7d2b442 on 2026-12-24 (`.ci/run`
+on a clean clone, `signoff run signoff/okaref.toml`, verdict SIGNOFF OPEN;
+`signoff/okaref_core.toml`, SIGNOFF PASS), as printed by
+`python3 scripts/results.py build/signoff/okaref`. A range gives the lowest
+and highest value over the mismatch samples, with their count; the startup
+row gives the 1 us and the 100 us ramp, and the 100 us ramps at tt and slow
+and three of the five slow mismatch samples stop in the simulator. That run
+took 217.5 CPU minutes with a longest run of 13.2 minutes, over CI's 180
+and 12 (datasheet, section 11), which the pending list also holds.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typical | ≤ 1 LSB | 0.0234 |  |  | met |
 | function | ≤ 1 LSB | 0.0234 | 0.024 | 0.019 | met |
 | full_scale | ≥ -2, ≤ 2 mV | -1.109 to 0.9549 (10) | -0.8498 to 0.568 (10) | -0.9782 to 1.01 (10) | met |
-| full_scale_untrimmed | stretch mV | -4.607 to 6.13 (10) | -1.866 to 8.893 (10) | -6.33 to 4.383 (10) | stretch, printed |
+| full_scale_untrimmed | stretch mV | -4.607 to 6.13 (10) | -1.866 to 8.893 (10) | -6.33 to 4.383 (10) | printed |
 | drift | ≤ 80 ppm/C | 6.432 to 23.82 (10) | 7.863 to 23.67 (10) | 6.862 to 20.95 (10) | met |
 | supply_sensitivity | ≤ 1 mV | 0.0098 to 0.0273 (10) | 0.0055 to 0.0273 (10) | 0.0072 to 0.0279 (10) | met |
 | supply_current | ≤ 1 mA | 0.6009 |  |  | met |
 | dnl | ≤ 1 LSB | 0.0509 to 0.4858 (30) | 0.06658 to 0.4909 (30) | 0.05336 to 0.4797 (30) | met |
 | inl | ≤ 3 LSB | 0.03727 to 0.262 (30) | 0.04115 to 0.2881 (30) | 0.03527 to 0.2428 (30) | met |
-| dnl_stretch | ≤ 0.5, stretch LSB | 0.0509 to 0.4858 (30) | 0.06658 to 0.4909 (30) | 0.05336 to 0.4797 (30) | stretch, printed |
+| dnl_stretch | ≤ 0.5, stretch LSB | 0.0509 to 0.4858 (30) | 0.06658 to 0.4909 (30) | 0.05336 to 0.4797 (30) | printed |
 | settling | ≤ 80 ns | 63.06 | 68.71 | 56.8 | met |
 | loop_phase_margin | ≥ 60 deg | 80.27 | 79.64 | 80.2 | met |
 | startup | ≤ 50 us | 6.314 / stops | 5.766 / stops | 6.337 / 3.233 | open, listed |
-| model_full_scale | ≤ 1 mV | not built | not built | not built | open, not built |
-| sfdr | ≥ 60, stretch dBc | not built | not built | not built | stretch, not built |
-| logic_bench | ≤ 0 | not built | not built | not built | open, not built |
-| logic_reset | ≤ 0 | not built | not built | not built | open, not built |
-| flow_violations | ≤ 0 | not built | not built | not built | open, not built |
-| flow_setup_slack | ≥ 0 ns | not built | not built | not built | open, not built |
-| flow_hold_slack | ≥ 0 ns | not built | not built | not built | open, not built |
+| model_full_scale | ≤ 1 mV | 0.000831 | 0.00689 | 0.006593 | met |
+| sfdr | ≥ 60, stretch dBc | 72.34 to 76.94 (10) |  |  | printed |
+| logic_bench | ≤ 0 | 0 |  |  | met |
+| logic_reset | ≤ 0 | 0 |  |  | met |
+| flow_violations | ≤ 0 | 0 |  |  | met |
+| flow_setup_slack | ≥ 0 ns | 19.27 |  |  | met |
+| flow_hold_slack | ≥ 0 ns | 0.2332 |  |  | met |
 | startup_mismatch | ≤ 50 us |  | 3.145 to 3.327 (2 of 5 samples; 3 stop) |  | open, listed |
 | trim_ends | ≤ 0.3 mV | 0.0161 |  |  | met |
 
@@ -89,6 +92,8 @@ currents). The layout script needs KLayout's Python module, found through
 | `make test`           | runs pytest and the sign-off, then prints the pending list |
 | `make crossings`      | runs the shortest bench of each block at the crossings of `crossings/okaref.toml` (outside CI) |
 | `make linearity-ends` | runs the linearity bench at both ends of both trims, 10 samples at tt (outside CI) |
+| `make model-linearity` | runs all 1024 codes through the model on 30 samples at each corner (outside CI) |
+| `make model-spectrum` | runs an 8192-point sine through the model on 10 samples at tt (outside CI) |
 
 ## Sign-off
 
