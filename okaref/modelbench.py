@@ -297,13 +297,16 @@ def code_sources(codes, period):
     return "\n".join(lines)
 
 
-def model_sine(folder, parameters, vdd, vddd):
-    """The model's outp, settled once a period, on the quantised sine."""
-    where = folder / "model_sine"
-    codes = modelfit.sine_codes()
+def clocked_model(folder, name, title, parameters, codes, vdd, vddd):
+    """Settled outp of the compiled model for each code, one code a period.
+
+    wrdata gets 12 digits, since at its default of 9 the time of two points
+    a picosecond apart near an edge late in a long sine printed alike.
+    """
+    where = folder / name
     period = 1 / modelfit.SAMPLE_RATE
     stop = len(codes) * period
-    text = f"""* model: compiled model on a quantised full-scale sine at 10 MS/s
+    text = f"""* {title}
 .param vddd = {vddd}
 {model_instance(trim.MIDDLE)}
 {model_card(parameters)}
@@ -315,15 +318,35 @@ CLN    outn   0  {CLOAD}
 
 .control
 set num_threads=1
+set numdgt=12
 pre_osdi {OSDI}
 tran {SINE_TRAN_STEP_S * 1e9:g}n {stop * 1e9:g}n
-wrdata model_sine.txt v(outp)
+wrdata {name}.txt v(outp)
 .endc
 .end
 """
-    run_ngspice(where, text, "model's sine run")
-    time, waves = measure.read_waves(where / "model_sine.txt", ["outp"])
-    return modelfit.settled_samples(time, waves["outp"])
+    run_ngspice(where, text, f"model's {name} run")
+    return read_clocked(where / f"{name}.txt", len(codes))
+
+
+def read_clocked(path, count):
+    """outp of a clocked model run, read late in each of count periods."""
+    time, waves = measure.read_waves(path, ["outp"])
+    return modelfit.settled_samples(time, waves["outp"], count=count)
+
+
+def model_sine(folder, parameters, vdd, vddd):
+    """The model's outp, settled once a period, on the quantised 1000-point sine."""
+    return clocked_model(folder, "model_sine", "model: compiled model on a quantised full-scale sine at 10 MS/s",
+                         parameters, modelfit.sine_codes(), vdd, vddd)
+
+
+def write_spectrum(path, samples, cycles=modelfit.CYCLES):
+    """Frequency in Hz and level in dBc of every bin, for the datasheet's plot."""
+    bins, levels = modelfit.spectrum_dbc(samples, cycles)
+    frequencies = bins * modelfit.SAMPLE_RATE / len(samples)
+    Path(path).write_text("".join(f"{frequency:.6g} {level:.4f}\n"
+                                  for frequency, level in zip(frequencies, levels)))
 
 
 # ----------------------------------------------------------------------------
@@ -335,7 +358,8 @@ def macro_full_scale(folder, header, netlist):
     where = folder / "macro"
     circuit = re.sub(r"\$ROOT\b", str(ROOT), (ROOT / "benches" / "macro.inc").read_text())
     phases = re.sub(r"\$ROOT\b", str(ROOT), (ROOT / "benches" / "clocked.inc").read_text())
-    load = stimulus.schedule(MACRO_CODES, MACRO_HOLD)[0][0]
+    loads = stimulus.schedule(MACRO_CODES, MACRO_HOLD)
+    load = loads[0][0]
     text = f"""* model: whole macro, code 1023 loaded through the register
 .include {header}
 .include {STDCELLS}
@@ -363,8 +387,7 @@ wrdata macro.txt v(outp) v(outn)
 .end
 """
     run_ngspice(where, text, "macro run")
-    return read_macro(where / "macro.txt", load, stimulus.schedule(MACRO_CODES, MACRO_HOLD)[-1][0]
-                      + MACRO_HOLD * stimulus.PERIOD_S)
+    return read_macro(where / "macro.txt", load, loads[-1][0] + MACRO_HOLD * stimulus.PERIOD_S)
 
 
 def read_macro(path, load, stop, window=MACRO_READ_S):
@@ -444,22 +467,23 @@ def nominal(folder, header, netlist, full_netlist, temp, vdd, vddd):
     show(figures)
 
 
-def sample(folder, header, netlist, vdd, vddd):
+def sample_blocks(folder, header, netlist):
+    """Block figures and model parameters of this run's mismatch, at 27 C and 3.3 V."""
     guesses = start(folder, header, netlist)
     with BlockSimulator(folder / "dc", header, netlist, guesses) as sim:
         sweep = code_sweep(sim)
         rout = output_resistances(sim)
     blocks = group_figures(sweep)
-    parameters = model_parameters(blocks, rout)
+    return blocks, model_parameters(blocks, rout)
 
+
+def sample(folder, header, netlist, vdd, vddd):
+    blocks, parameters = sample_blocks(folder, header, netlist)
     samples = model_sine(folder, parameters, vdd, vddd)
-    bins, levels = modelfit.spectrum_dbc(samples)
-    frequencies = bins * modelfit.SAMPLE_RATE / samples.size
-    (folder / "spectrum.txt").write_text(
-        "".join(f"{frequency:.6g} {level:.4f}\n" for frequency, level in zip(frequencies, levels)))
+    write_spectrum(folder / "spectrum.txt", samples)
 
     figures = {f"i_{name}_ua": current * 1e6 for name, current in zip(modelfit.group_names(), blocks["currents_p"])}
-    figures.update({"rl_p_ohm": blocks["rl_p"], "ratio_p": blocks["ratio_p"], "rout_p_ohm": rout[0],
+    figures.update({"rl_p_ohm": blocks["rl_p"], "ratio_p": blocks["ratio_p"], "rout_p_ohm": parameters["rout_p"],
                     "sfdr_dbc": modelfit.sfdr_dbc(samples)})
     show(figures)
 

@@ -141,28 +141,29 @@ def _at(axis, values, point, what):
     return value
 
 
-def temperature_terms(temps, full_scale, nominal=NOMINAL_C):
-    """a1 and a2 of FS(T) = FS(nominal) (1 + a1 dT + a2 dT^2), by least squares."""
-    temps = _finite(temps, "temperatures")
+def relative_terms(axis, full_scale, nominal, powers, what):
+    """Terms c_k of FS(x) = FS(nominal) (1 + sum c_k dx^k) over powers k, by least squares."""
+    axis = _finite(axis, f"the {what}'s points")
     full_scale = _finite(full_scale, "full scale")
-    if temps.shape != full_scale.shape or np.unique(temps).size < 3:
-        raise MeasureError("the temperature terms need three temperatures or more")
-    reference = _at(temps, full_scale, nominal, "the temperature sweep")
-    delta = temps - nominal
-    matrix = np.column_stack([delta, delta ** 2])
-    (a1, a2), *_ = np.linalg.lstsq(matrix, full_scale / reference - 1, rcond=None)
-    return float(a1), float(a2)
+    if axis.shape != full_scale.shape or np.unique(axis).size <= len(powers):
+        raise MeasureError(f"the {what} needs {len(powers) + 1} points or more")
+    reference = _at(axis, full_scale, nominal, f"the {what}")
+    delta = axis - nominal
+    matrix = np.column_stack([delta ** power for power in powers])
+    terms, *_ = np.linalg.lstsq(matrix, full_scale / reference - 1, rcond=None)
+    return [float(term) for term in terms]
+
+
+def temperature_terms(temps, full_scale, nominal=NOMINAL_C):
+    """a1 and a2 of FS(T) = FS(nominal) (1 + a1 dT + a2 dT^2)."""
+    a1, a2 = relative_terms(temps, full_scale, nominal, (1, 2), "temperature sweep")
+    return a1, a2
 
 
 def supply_term(volts, full_scale, nominal=NOMINAL_VDD):
-    """s1 of FS(V) = FS(nominal) (1 + s1 dV), by least squares."""
-    volts = _finite(volts, "supplies")
-    full_scale = _finite(full_scale, "full scale")
-    if volts.shape != full_scale.shape or np.unique(volts).size < 2:
-        raise MeasureError("the supply term needs two supplies or more")
-    reference = _at(volts, full_scale, nominal, "the supply sweep")
-    delta = volts - nominal
-    return float(np.sum(delta * (full_scale / reference - 1)) / np.sum(delta ** 2))
+    """s1 of FS(V) = FS(nominal) (1 + s1 dV)."""
+    (s1,) = relative_terms(volts, full_scale, nominal, (1,), "supply sweep")
+    return s1
 
 
 # ----------------------------------------------------------------------------

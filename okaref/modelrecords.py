@@ -94,67 +94,12 @@ def spectrum_figures(samples, cycles=LONG_CYCLES, rate=modelfit.SAMPLE_RATE):
     return figures
 
 
-def write_spectrum(path, samples, cycles=LONG_CYCLES, rate=modelfit.SAMPLE_RATE):
-    bins, levels = modelfit.spectrum_dbc(samples, cycles)
-    frequencies = bins * rate / len(samples)
-    Path(path).write_text("".join(f"{frequency:.6g} {level:.4f}\n"
-                                  for frequency, level in zip(frequencies, levels)))
-
-
-def read_record(path, count):
-    """outp of a clocked model run, read late in each of count periods."""
-    time, waves = measure.read_waves(path, ["outp"])
-    return modelfit.settled_samples(time, waves["outp"], count=count)
-
-
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-def sample_blocks(folder, header, netlist):
-    """Block figures and model parameters of this run's mismatch, from the model bench's sample path."""
-    guesses = modelbench.start(folder, header, netlist)
-    with modelbench.BlockSimulator(folder / "dc", header, netlist, guesses) as sim:
-        sweep = modelbench.code_sweep(sim)
-        rout = modelbench.output_resistances(sim)
-    blocks = modelbench.group_figures(sweep)
-    return blocks, modelbench.model_parameters(blocks, rout)
-
-
-def clocked_model(folder, name, title, parameters, codes, vdd, vddd):
-    """Settled outp of the compiled model for each code, one code a period.
-
-    wrdata gets 12 digits, since at its default of 9 the time of two points
-    a picosecond apart near an edge late in the long sine printed alike.
-    """
-    where = folder / name
-    period = 1 / modelfit.SAMPLE_RATE
-    stop = len(codes) * period
-    text = f"""* {title}
-.param vddd = {vddd}
-{modelbench.model_instance(trim.MIDDLE)}
-{modelbench.model_card(parameters)}
-VDD    vdd    0  {vdd}
-VDDD   vddd   0  {vddd}
-{modelbench.code_sources(codes, period)}
-CLP    outp   0  {modelbench.CLOAD}
-CLN    outn   0  {modelbench.CLOAD}
-
-.control
-set num_threads=1
-set numdgt=12
-pre_osdi {modelbench.OSDI}
-tran {modelbench.SINE_TRAN_STEP_S * 1e9:g}n {stop * 1e9:g}n
-wrdata {name}.txt v(outp)
-.endc
-.end
-"""
-    modelbench.run_ngspice(where, text, f"model's {name} run")
-    return read_record(where / f"{name}.txt", len(codes))
-
-
 def linearity(folder, blocks, parameters, vdd, vddd):
-    volts = clocked_model(folder, "model_ramp", "model records: compiled model on a clocked ramp of every code",
+    volts = modelbench.clocked_model(folder, "model_ramp", "model records: compiled model on a clocked ramp of every code",
                           parameters, range(modelfit.CODES), vdd, vddd)
     (folder / "codes.txt").write_text("".join(f"{code} {value:.9e}\n" for code, value in enumerate(volts)))
     return linearity_figures(volts, blocks["weights"])
@@ -162,9 +107,9 @@ def linearity(folder, blocks, parameters, vdd, vddd):
 
 def spectrum(folder, blocks, parameters, vdd, vddd):
     codes = modelfit.sine_codes(LONG_SAMPLES, LONG_CYCLES)
-    samples = clocked_model(folder, "model_sine", "model records: compiled model on a long full-scale sine",
+    samples = modelbench.clocked_model(folder, "model_sine", "model records: compiled model on a long full-scale sine",
                             parameters, codes, vdd, vddd)
-    write_spectrum(folder / "spectrum.txt", samples)
+    modelbench.write_spectrum(folder / "spectrum.txt", samples, LONG_CYCLES)
     return spectrum_figures(samples)
 
 
@@ -182,7 +127,7 @@ def main(argv):
     if not modelbench.OSDI.is_file():
         raise trimbench.BenchError(f"{modelbench.OSDI} is missing; run make model")
 
-    blocks, parameters = sample_blocks(folder, header, netlist)
+    blocks, parameters = modelbench.sample_blocks(folder, header, netlist)
     modelbench.show(RECORDS[argv[1]](folder, blocks, parameters, vdd, vddd))
 
 

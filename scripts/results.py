@@ -136,12 +136,18 @@ def row_corners(spec, corner_names):
     return corner_names
 
 
-def limit_text(spec):
+def bounds(spec, at_least, at_most):
+    """The row's bounds, each after its sign."""
     parts = []
     if "min" in spec:
-        parts.append(f">= {spec['min']:g}")
+        parts.append(f"{at_least} {spec['min']:g}")
     if "max" in spec:
-        parts.append(f"<= {spec['max']:g}")
+        parts.append(f"{at_most} {spec['max']:g}")
+    return parts
+
+
+def limit_text(spec):
+    parts = bounds(spec, ">=", "<=")
     if spec.get("stretch"):
         parts.append("stretch")
     return ", ".join(parts) + f" {spec.get('unit', '')}".rstrip()
@@ -186,11 +192,7 @@ def source(spec):
 
 
 def limit_rst(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"≥ {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"≤ {spec['max']:g}")
+    parts = bounds(spec, "≥", "≤")
     if not parts:
         return "reported"
     return ", ".join(parts) + " (stretch)" * bool(spec.get("stretch"))

@@ -135,7 +135,7 @@ def test_spectrum_refuses_a_harmonic_on_dc():
 
 def test_spectrum_file(tmp_path):
     samples = tone(827) + tone(2481, -70)
-    modelrecords.write_spectrum(tmp_path / "spectrum.txt", samples)
+    modelbench.write_spectrum(tmp_path / "spectrum.txt", samples, modelrecords.LONG_CYCLES)
     data = np.loadtxt(tmp_path / "spectrum.txt")
     assert data.shape == (4096, 2)
     assert data[np.argmax(data[:, 1]), 0] == pytest.approx(827 * 10e6 / 8192, rel=1e-5)
@@ -148,17 +148,17 @@ def test_spectrum_file(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_record_is_read_late_in_each_period():
-    assert modelrecords.read_record(CASES / "model_record.txt", 4) == pytest.approx(
+    assert modelbench.read_clocked(CASES / "model_record.txt", 4) == pytest.approx(
         [0.0, 0.5e-3, 1.5e-3, 1.0e-3], abs=1e-9)
 
 
 def test_record_garbled_missing_or_short():
     with pytest.raises(MeasureError):
-        modelrecords.read_record(CASES / "model_record_garbled.txt", 4)
+        modelbench.read_clocked(CASES / "model_record_garbled.txt", 4)
     with pytest.raises(MeasureError):
-        modelrecords.read_record(CASES / "no_such_file.txt", 4)
+        modelbench.read_clocked(CASES / "no_such_file.txt", 4)
     with pytest.raises(MeasureError):
-        modelrecords.read_record(CASES / "model_record.txt", 5)
+        modelbench.read_clocked(CASES / "model_record.txt", 5)
 
 
 def test_unknown_record_fails():
