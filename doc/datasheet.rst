@@ -129,7 +129,7 @@ lower end of the npn13G2 card's range, whose forward Gummel data start at
 4 Results
 =========
 
-The figures below are from the CI run of commit 7d2b442 on 2026-12-24
+The figures below are from the CI run of commit 09605f4 on 2026-12-24
 (``.ci/run`` on a clean clone, ``signoff run signoff/okaref.toml``, verdict
 SIGNOFF OPEN), as printed by ``python3 scripts/results.py --summary
 build/signoff/okaref``. Minimum and maximum are taken over every corner and
@@ -516,11 +516,11 @@ over -40 to 85 C is smallest. It refuses a missing, repeated, non-finite or
 implausible reading and a probe that moves full scale the wrong way
 (``okaref/trim.py``). The trim_ends bench compares the fit with transistor
 full scale at the four end pairs of both trims. In the CI run of commit
-7d2b442 at tt it lies within 0.016 mV of transistors at all eight end
+09605f4 at tt it lies within 0.016 mV of transistors at all eight end
 points, 27 and 85 C.
 
 The untrimmed 27 to 85 C slope and the chosen codes of every sample are
-given below, from the CI run of commit 7d2b442. The procedure stays within
+given below, from the CI run of commit 09605f4. The procedure stays within
 codes 7 to 10 of trim_r0 and 15 to 19 of trim_r12.
 
 .. list-table::
@@ -629,7 +629,7 @@ networks and runs the model on a quantised full-scale 1.01 MHz sine at
 into each period and its 1000 points give the spectrum.
 
 The model bench's figures at each corner are given below, from the CI run
-of commit 7d2b442. Full scale is at code 1023 and the middle trim codes.
+of commit 09605f4. Full scale is at code 1023 and the middle trim codes.
 The block figure is at 27 C and 3.3 V, and the model and the whole macro
 are at the corner's own temperature and supply, so the slow and fast rows
 test the temperature and supply terms.
@@ -758,7 +758,7 @@ array. The final database is then timed at the slow (1.08 V, 125 C) and the
 fast (1.32 V, -40 C) Liberty, each in its own session with the flow's
 extracted parasitics.
 
-The register's figures from the CI run of commit 7d2b442 are given below.
+The register's figures from the CI run of commit 09605f4 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -784,19 +784,22 @@ extracted okaref_core in every transistor bench, and ``signoff run
 signoff/okaref_core.toml`` runs the core's DRC, LVS, extraction, its group
 currents at tt, slow and fast and its layout fault.
 
-The CPU minutes below are from the CI run of commit 7d2b442, as printed
+The CPU minutes below are from the CI run of commit 09605f4, as printed
 by ``python3 scripts/cputime.py`` on the run's spec and fault folders. Each
 ngspice run is one thread, and the run had the 8 cores to itself. The whole
-``.ci/run`` took 43.6 minutes, and its user and system time, taken by
-``/usr/bin/time`` over every process that it started, was 218.7 minutes.
-The benches took 194.0 CPU minutes, the faults 15.5 and the core's checks
-8.0, 217.5 in all, against the 180 that CI allows, and the longest run took
-13.2 minutes (start-up mismatch sample 3 at slow) against 12. Both limits
-are missed and stand in the pending list. The same benches took 106.7 CPU
-minutes in the CI run of commit 80bff81 and 179.2 here. Each of them took
-1.5 to 1.7 times as long on the same code, so the host's speed accounts
-for most of the rise. The model, logic and flow benches and their faults add 21.6 of
-the 217.5 minutes.
+``.ci/run`` took 37.9 minutes, and its user and system time, taken by
+``/usr/bin/time`` over every process that it started, was 187.9 minutes.
+The benches took 164.5 CPU minutes, the faults 15.2 and the core's checks
+7.0, 186.7 in all, against the 180 that CI allows, and the longest run took
+10.8 minutes (start-up mismatch sample 4 at slow) against 12. The total is
+missed and stands in the pending list. The benches that the CI run of
+commit 80bff81 also ran took 106.7 CPU minutes there and 153.1 here, each
+1.3 to 1.5 times as long on the same code, so the host's speed accounts for
+most of the rise. The model, logic and flow benches and their faults add
+18.4 of the 186.7 minutes. On a 2-core machine of this speed the run would
+take about 186.7 / 2 + 10.8, near 104 minutes, within CI's 120. A run of
+commit 7d2b442 an hour earlier, on the same benches, took 217.5 CPU minutes
+with a longest run of 13.2 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -811,89 +814,89 @@ the 217.5 minutes.
        and full-scale steps at 10 MS/s; KLU solver, trtol 70 once the clock
        runs
      - 3
-     - 28.1
-     - 9.59 / 10.55
+     - 25.2
+     - 8.64 / 9.47
    * - trim
      - start-up, then one ngspice process for the six readings at 27 and
        85 C, the procedure's codes, the VDD sweep, one drift sweep a supply
        and the repeated first reading, 10 samples a corner, without the
        core's wiring capacitors
      - 30
-     - 26.8
-     - 0.85 / 1.64
+     - 22.9
+     - 0.74 / 1.40
    * - trim_ends
      - start-up, readings and the four end pairs at 27 and 85 C, tt
      - 1
-     - 0.9
-     - 0.89
+     - 0.8
+     - 0.79
    * - linearity
      - start-up from a 10 ns supply ramp to 12 us, then 17 codes held 250 ns
        each under a 25 ns step limit, 30 samples a corner
      - 90
-     - 44.7
-     - 0.49 / 0.59
+     - 39.7
+     - 0.43 / 0.58
    * - settling
      - supply-ramp start, code 0 to 1023 and back, 400 ns a step
      - 3
-     - 8.9
-     - 2.98 / 3.01
+     - 7.1
+     - 2.39 / 2.41
    * - current
      - supply-ramp start, supply current over full-scale steps at 10 MS/s
      - 1
-     - 2.7
-     - 2.73
+     - 2.5
+     - 2.50
    * - loop
      - AC loop gain by double injection, KLU solver
      - 3
-     - 1.6
-     - 0.54 / 0.55
+     - 1.3
+     - 0.43 / 0.43
    * - startup
      - 1 and 100 us supply ramps, and 5 samples at slow
      - 11
-     - 65.5
-     - 3.94 / 13.18
+     - 53.6
+     - 3.23 / 10.83
    * - model
      - block runs, fit, model at the corner and the whole macro at tt, slow
        and fast; block runs and the model's sine on 10 samples at tt
      - 13
-     - 13.6
-     - 0.65 / 2.57
+     - 10.5
+     - 0.45 / 2.09
    * - logic
      - register in Icarus through d_cosim around the model, and the reset
        test
      - 1
-     - 0.1
-     - 0.05
+     - 0.0
+     - 0.04
    * - flow
      - stock OpenROAD flow on one core and timing at slow and fast
      - 1
-     - 1.1
-     - 1.11
+     - 0.9
+     - 0.91
    * - fault swapped_msb_lines
      - function at tt on the patched copy
      - 1
-     - 8.7
-     - 8.73
+     - 8.3
+     - 8.30
    * - fault swapped_trim_r0_bits
      - model at tt, slow and fast on the patched copy
      - 3
-     - 6.7
-     - 2.28 / 2.30
+     - 6.9
+     - 2.30 / 2.33
    * - fault reset_bit_high
      - logic on the patched copy
      - 1
      - 0.1
      - 0.06
    * - okaref_core checks
-     - DRC, LVS and extraction (26 s), core_groups at tt, slow and fast,
-       and the LVS of the unit_select_neighbour fault (8 s)
+     - DRC, LVS and extraction (28 s), core_groups at tt, slow and fast,
+       and the LVS of the unit_select_neighbour fault (7 s)
      - 3
-     - 8.0
-     - 2.43 / 2.59
+     - 7.0
+     - 2.12 / 2.20
 
 All three faults of okaref.toml were caught in the same run
 (swapped_msb_lines by function_typical, swapped_trim_r0_bits by
 model_full_scale, reset_bit_high by logic_bench). The core's row
 group_error reads 0.0004, 0.0001 and 0.0015 % at tt, slow and fast (at
 most 1 %), its drawn area is 50,220 um2, and the layout fault is caught by
-LVS, all in the same CI run.
+LVS, all in the same CI run of commit 09605f4.

@@ -264,8 +264,8 @@ following table lists each failing case in the same form.
        116.0 CPU minutes with the fault and the core's checks, its longest
        run 8.0 minutes, against 211 and 12.0 in the run of bd3f397. With
        the model, logic and flow benches and their faults (21.6 minutes)
-       the CI run of 7d2b442 took 217.5 minutes, its longest run 13.2, on a
-       host on which every bench ran 1.5 to 1.7 times as long, so the limit
+       the CI run of 09605f4 took 186.7 minutes, its longest run 10.8, on a
+       host on which every bench ran 1.3 to 1.5 times as long, so the limit
        stands in the pending list again.
      - scripts/cputime.py on the CI run, in the datasheet
    * - P5

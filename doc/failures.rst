@@ -523,3 +523,18 @@ message, leaves the register's outputs idle and exits with status 0, and
 one such run with an open standard input hung for 10 minutes. The logic
 bench now gives every tool an empty standard input and fails on that
 message as on any error.
+
+31 CI time over its limit
+=========================
+
+With the model, logic and flow benches the CI run of commit 7d2b442 took
+217.5 CPU minutes, and its longest run (a start-up mismatch sample at slow)
+13.2 minutes, against 180 and 12. The run of commit 09605f4 an hour later,
+with the same benches, took 186.7 and 10.8. The benches of the 80bff81 run
+took 1.3 to 1.7 times as long as there on the same code, so most of the
+rise is the host's speed, and the new benches and their faults add 18.4
+minutes. The start-up bench is the largest part (53.6 minutes), with its
+100 us ramps that stop in the simulator and two slow mismatch samples of
+over 10 minutes each. No fix is made here, and the total stands in the
+pending list. The power-up sequence that the start-up rows still need is
+the next step to shorten those runs.

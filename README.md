@@ -30,15 +30,15 @@ are schematics with junction areas and estimated wire loads, and the model's
 rows come from the Verilog-A model fitted to those blocks. Rows that are not
 met stand in [signoff/pending](signoff/pending).
 
-All figures are from the CI run of commit 7d2b442 on 2026-12-24 (`.ci/run`
+All figures are from the CI run of commit 09605f4 on 2026-12-24 (`.ci/run`
 on a clean clone, `signoff run signoff/okaref.toml`, verdict SIGNOFF OPEN;
 `signoff/okaref_core.toml`, SIGNOFF PASS), as printed by
 `python3 scripts/results.py build/signoff/okaref`. A range gives the lowest
 and highest value over the mismatch samples, with their count; the startup
 row gives the 1 us and the 100 us ramp, and the 100 us ramps at tt and slow
 and three of the five slow mismatch samples stop in the simulator. That run
-took 217.5 CPU minutes with a longest run of 13.2 minutes, over CI's 180
-and 12 (datasheet, section 11), which the pending list also holds.
+took 186.7 CPU minutes with a longest run of 10.8 minutes, over CI's 180
+CPU minutes (datasheet, section 11), which the pending list also holds.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
