@@ -2,6 +2,7 @@
 * analog.inc: reference, array and level shifters, without the register
 * ----------------------------------------------------------------------------
 .include $ROOT/cells/okaref_reference.spice
+.include $ROOT/cells/okaref_array.spice
 
 * code level shifters, inputs b0 to b9
 XLSC0  vdd vddd 0 b0 lo0 okaref_levelshift
@@ -28,7 +29,7 @@ XLS124 vdd vddd 0 tr12_4 t12_4 okaref_levelshift
 
 * reference and array, with the macro's estimated wire loads to the output pins
 XREF   vdd 0 vbp vbc t0_0 t0_1 t0_2 t0_3 t12_0 t12_1 t12_2 t12_3 t12_4  okaref_reference
-XCORE  vdd 0 0 0 vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn  okaref_core
+XARRAY vdd 0 0 0 vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn  okaref_array
 CWOP   outp  0     0.2p
 CWON   outn  0     0.2p
 

@@ -24,9 +24,9 @@
 .control
 set num_threads=1
 option klu reltol=1e-3 gmin=1e-10 trtol=50
-save v(outp) v(outn) v(xdut.xcore.xhi0_0_drain)
+save v(outp) v(outn) v(xdut.xarray.xcore.xhi0_0_drain)
 
 .include $ROOT/benches/clocked.inc
-wrdata function.txt v(outp) v(outn) v(xdut.xcore.xhi0_0_drain)
+wrdata function.txt v(outp) v(outn) v(xdut.xarray.xcore.xhi0_0_drain)
 .endc
 .end

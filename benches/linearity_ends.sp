@@ -4,9 +4,10 @@
 * Circuit
 * ----------------------------------------------------------------------------
 .include $ROOT/cells/okaref_reference.spice
+.include $ROOT/cells/okaref_array.spice
 
 XREF   vdd 0 vbp vbc t0_0 t0_1 t0_2 t0_3 t12_0 t12_1 t12_2 t12_3 t12_4  okaref_reference
-XCORE  vdd 0 0 0 vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn  okaref_core
+XARRAY vdd 0 0 0 vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn  okaref_array
 
 * ----------------------------------------------------------------------------
 * Trim codes, one bit a line, at the shifted level

@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/build/rtl/okaref_reg.spice
 .include $ROOT/cells/okaref_reference.spice
+.include $ROOT/cells/okaref_array.spice
 .include $ROOT/cells/okaref.spice
 
 XDUT  vdd vddd 0 clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9

@@ -31,7 +31,7 @@ XLS12_4 vdd  vddd  vss  trim_r12_4 t12_4     okaref_levelshift
 
 * reference and array
 XREF    vdd  vss  vbp  vbc  t0_0 t0_1 t0_2 t0_3 t12_0 t12_1 t12_2 t12_3 t12_4  okaref_reference
-XCORE   vdd  vss  vss  vss  vbp  vbc  lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4  outp  outn  okaref_core   $ each return runs on its own line to the VSS pin
+XARRAY  vdd  vss  vss  vss  vbp  vbc  lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4  outp  outn  okaref_array   $ each return runs on its own line to the VSS pin
 
 * estimated wire loads, outside the drawn core
 CWOP    outp  vss   0.2p   $ to the output pin

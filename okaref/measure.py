@@ -144,6 +144,33 @@ def settle_time(time, volts, edge, end, tolerance):
     return float(crossing - edge)
 
 
+def glitch(time, volts, edge, period, final_at):
+    """Peak error and glitch impulse of one code change against its final value.
+
+    The impulse is the area of the absolute error over one code period from
+    the edge, so lobes of opposite sign add. The final value is read at
+    final_at, once the output has settled.
+    """
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    end = edge + period
+    if not (time[0] <= edge < end <= final_at <= time[-1]):
+        raise MeasureError("the glitch window and final value are not inside the record")
+    final = np.interp(final_at, time, volts)
+    inner = time[(time > edge) & (time < end)]
+    if inner.size < 10:
+        raise MeasureError("too few points in the glitch window")
+    t = np.concatenate(([edge], inner, [end]))
+    error = np.interp(t, time, volts) - final
+    left, right, step = error[:-1], error[1:], np.diff(t)
+    same = np.sign(left) * np.sign(right) >= 0
+    span = np.abs(left) + np.abs(right)
+    # a segment that crosses the final value holds two triangles
+    crossing = (left ** 2 + right ** 2) / np.where(same, 1.0, span)
+    area = np.where(same, (np.abs(left) + np.abs(right)) / 2, crossing / 2) * step
+    return float(np.max(np.abs(error))), float(np.sum(area))
+
+
 # ----------------------------------------------------------------------------
 # Linearity from bit weights
 # ----------------------------------------------------------------------------

@@ -42,7 +42,7 @@ SUPPLY_STEPS = 4
 
 # Unit select nodes follow the code, so they get no guess, as the trim
 # bench's trim-line inverses get none.
-UNIT_SELECT = re.compile(r"^xcore\..*(sel|gate)", re.I)
+UNIT_SELECT = re.compile(r"^xarray\.xcore\..*(sel|gate)", re.I)
 
 # macro run: code 1023 loaded once, held 500 ns
 MACRO_CODES = [modelfit.CODES - 1]
@@ -75,14 +75,15 @@ def block_deck(header, netlist, guesses):
 .include {header}
 .include {netlist}
 .include {ROOT}/cells/okaref_reference.spice
+.include {ROOT}/cells/okaref_array.spice
 
 * ----------------------------------------------------------------------------
 * Part, with a 0 V source in each network return
 * ----------------------------------------------------------------------------
 XREF   vdd 0 vbp vbc t0_0 t0_1 t0_2 t0_3 t12_0 t12_1 t12_2 t12_3 t12_4  okaref_reference
-XCORE  vdd 0 agndp agndn vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn  okaref_core
-VRETP  agndp  0  0
-VRETN  agndn  0  0
+XARRAY vdd 0 gndp gndn vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn  okaref_array
+VRETP  gndp   0  0
+VRETN  gndn   0  0
 
 * ----------------------------------------------------------------------------
 * Supply, trim codes, code lines and output test current

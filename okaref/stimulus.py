@@ -45,7 +45,10 @@ FUNCTION_CODES = ([0, 1023, 0]
                   + [1023, 0, 1023])
 
 SETTLING_HOLD = 4
-SETTLING_CODES = [0, 1023, 0]
+# full-scale steps, then the major carry both ways from mid-scale
+SETTLING_CODES = [0, 1023, 0, 511, 512, 511]
+SETTLING_STEPS = ((0, 1023), (1023, 0))
+GLITCH_STEPS = ((511, 512), (512, 511))
 
 CURRENT_CODES = [0, 1023] * 5
 

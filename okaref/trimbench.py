@@ -187,12 +187,13 @@ def deck(header, netlist, control="", setting=trim.MIDDLE, supply=f"{TESTER_SUPP
 .include {header}
 .include {netlist}
 .include {ROOT}/cells/okaref_reference.spice
+.include {ROOT}/cells/okaref_array.spice
 
 * ----------------------------------------------------------------------------
 * Part
 * ----------------------------------------------------------------------------
 XREF   vdd 0 vbp vbc t0_0 t0_1 t0_2 t0_3 t12_0 t12_1 t12_2 t12_3 t12_4  okaref_reference
-XCORE  vdd 0 0 0 vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn  okaref_core
+XARRAY vdd 0 0 0 vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn  okaref_array
 
 * ----------------------------------------------------------------------------
 * Supply, trim codes and code lines
@@ -343,7 +344,7 @@ def start(folder, header, netlist):
     point, without device-internal nodes, the nodes in UNGUESSED and the
     passive nets of the core.
     """
-    passive = {f"xcore.{net}" for net in passive_nets(netlist)}
+    passive = {f"xarray.xcore.{net}" for net in passive_nets(netlist)}
     failures = []
     for number, ramp in enumerate(START_RAMPS_US):
         where = folder / f"start_{number}"

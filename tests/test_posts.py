@@ -130,6 +130,101 @@ def test_settling_unsettled_start_fails(tmp_path):
         settling.evaluate(path)
 
 
+def settling_file(tmp_path, pulses=(), end_early=0.0):
+    """Settling record; pulses are (output, from code, to code, start s, width s, volts) after that edge."""
+    loads = stimulus.schedule(stimulus.SETTLING_CODES, stimulus.SETTLING_HOLD)
+    end = loads[-1][0] + stimulus.SETTLING_HOLD * stimulus.PERIOD_S - end_early
+    time = np.arange(0, end, 0.1e-9)
+    waves = {"outp": staircase(loads, time), "outn": 1023 * LSB - staircase(loads, time, tau=2 * TAU)}
+    for name, before, after, start, width, volts in pulses:
+        index = next(k for k in range(1, len(loads)) if (loads[k - 1][1], loads[k][1]) == (before, after))
+        edge = loads[index][0] + start
+        waves[name][(time >= edge) & (time < edge + width)] += volts
+    path = tmp_path / "settling.txt"
+    write_waves(path, time, [waves["outp"], waves["outn"]])
+    return path
+
+
+def test_settling_ideal_carry_has_one_lsb_of_area(tmp_path):
+    figures = settling.evaluate(settling_file(tmp_path))
+    assert figures["outp_511_to_512_glitch_mv"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["outp_511_to_512_glitch_pvs"] == pytest.approx(LSB * TAU * 1e12, rel=0.02)
+    assert figures["outn_512_to_511_glitch_pvs"] == pytest.approx(LSB * 2 * TAU * 1e12, rel=0.02)
+    assert figures["glitch_impulse_pvs"] == pytest.approx(LSB * 2 * TAU * 1e12, rel=0.02)
+
+
+@pytest.mark.parametrize("volts", [0.3, -0.3])
+def test_settling_glitch_of_known_area(tmp_path, volts):
+    path = settling_file(tmp_path, pulses=[("outp", 511, 512, 20e-9, 10e-9, volts)])
+    figures = settling.evaluate(path)
+    assert figures["outp_511_to_512_glitch_mv"] == pytest.approx(300, rel=1e-3)
+    assert figures["outp_511_to_512_glitch_pvs"] == pytest.approx(3000, rel=0.01)
+    assert figures["glitch_impulse_pvs"] == pytest.approx(3000, rel=0.01)
+    assert figures["glitch_peak_mv"] == pytest.approx(300, rel=1e-3)
+
+
+def test_settling_glitch_lobes_of_both_signs_add(tmp_path):
+    path = settling_file(tmp_path, pulses=[("outn", 512, 511, 20e-9, 10e-9, 0.2),
+                                           ("outn", 512, 511, 30e-9, 10e-9, -0.2)])
+    figures = settling.evaluate(path)
+    assert figures["outn_512_to_511_glitch_pvs"] == pytest.approx(4000, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [("outp", "outn"), ("outn", "outp")])
+def test_settling_glitch_worst_of_either_order(tmp_path, first, second):
+    path = settling_file(tmp_path, pulses=[(first, 511, 512, 20e-9, 10e-9, 0.3),
+                                           (second, 512, 511, 20e-9, 10e-9, 0.1)])
+    figures = settling.evaluate(path)
+    assert figures[f"{first}_511_to_512_glitch_pvs"] == pytest.approx(3000, rel=0.01)
+    assert figures[f"{second}_512_to_511_glitch_pvs"] == pytest.approx(1000, rel=0.02)
+    assert figures["glitch_impulse_pvs"] == pytest.approx(3000, rel=0.01)
+
+
+def test_settling_glitch_after_the_code_period_is_not_counted(tmp_path):
+    path = settling_file(tmp_path, pulses=[("outp", 511, 512, 150e-9, 10e-9, 0.3)])
+    figures = settling.evaluate(path)
+    assert figures["outp_511_to_512_glitch_pvs"] < 10
+
+
+def test_settling_record_without_last_step_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        settling.evaluate(settling_file(tmp_path, end_early=300e-9))
+
+
+def test_settling_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        settling.evaluate(tmp_path / "settling.txt")
+
+
+def test_settling_garbled_record_fails(tmp_path):
+    path = tmp_path / "settling.txt"
+    path.write_text("0 0 0 0\n1e-9 0.1 1e-9 oops\n")
+    with pytest.raises(measure.MeasureError):
+        settling.evaluate(path)
+
+
+def test_glitch_of_rectangle_with_offset_final():
+    time = np.linspace(0, 400e-9, 4001)
+    volts = 0.2 + np.where((time >= 40e-9) & (time < 50e-9), -0.1, 0.0)
+    peak, area = measure.glitch(time, volts, 0.0, 100e-9, 390e-9)
+    assert peak == pytest.approx(0.1, rel=1e-6)
+    assert area == pytest.approx(1e-9, rel=0.02)
+
+
+def test_glitch_crossing_segment_counts_both_triangles():
+    time = np.array([0, 10e-9, 20e-9] + list(np.linspace(21e-9, 400e-9, 40)))
+    volts = np.interp(time, [0, 10e-9, 20e-9, 21e-9], [0, 1, -1, 0])
+    peak, area = measure.glitch(time, volts, 0.0, 100e-9, 390e-9)
+    assert peak == pytest.approx(1.0)
+    assert area == pytest.approx((5e-9 + 5e-9 + 0.5e-9), rel=1e-6)
+
+
+def test_glitch_window_outside_record_fails():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.glitch(time, time, 50e-9, 100e-9, 99e-9)
+
+
 # ----------------------------------------------------------------------------
 # stimulus of the clocked benches
 # ----------------------------------------------------------------------------
