@@ -148,7 +148,7 @@ XMD2_15  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6
 XMD3_15  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
 
 * ----------------------------------------------------------------------------
-* network p, RL to its own return and RM of 31 RL groups above it
+* network p: RL in row 17 of tile L, RM from botp up to outp
 * ----------------------------------------------------------------------------
 
 * RL
@@ -157,7 +157,7 @@ XRP00_1  botp    agndp   vss  rppd  w=4u  l=4.55u  b=0
 XRP00_2  botp    agndp   vss  rppd  w=4u  l=4.55u  b=0
 XRP00_3  botp    agndp   vss  rppd  w=4u  l=4.55u  b=0
 
-* RM
+* RM, upper half, rows 18 to 33 of tile L
 XRP01_0  strp1   botp    vss  rppd  w=4u  l=4.55u  b=0
 XRP01_1  strp1   botp    vss  rppd  w=4u  l=4.55u  b=0
 XRP01_2  strp1   botp    vss  rppd  w=4u  l=4.55u  b=0
@@ -222,6 +222,8 @@ XRP16_0  strp16  strp15  vss  rppd  w=4u  l=4.55u  b=0
 XRP16_1  strp16  strp15  vss  rppd  w=4u  l=4.55u  b=0
 XRP16_2  strp16  strp15  vss  rppd  w=4u  l=4.55u  b=0
 XRP16_3  strp16  strp15  vss  rppd  w=4u  l=4.55u  b=0
+
+* RM, lower half, rows 15 down to 1 of tile R, after the long link
 XRP17_0  strp17  strp16  vss  rppd  w=4u  l=4.55u  b=0
 XRP17_1  strp17  strp16  vss  rppd  w=4u  l=4.55u  b=0
 XRP17_2  strp17  strp16  vss  rppd  w=4u  l=4.55u  b=0
@@ -284,7 +286,7 @@ XRP31_2  outp    strp30  vss  rppd  w=4u  l=4.55u  b=0
 XRP31_3  outp    strp30  vss  rppd  w=4u  l=4.55u  b=0
 
 * ----------------------------------------------------------------------------
-* network n, RL to its own return and RM of 31 RL groups above it
+* network n: RL in row 17 of tile R, RM from botn up to outn
 * ----------------------------------------------------------------------------
 
 * RL
@@ -293,7 +295,7 @@ XRN00_1  botn    agndn   vss  rppd  w=4u  l=4.55u  b=0
 XRN00_2  botn    agndn   vss  rppd  w=4u  l=4.55u  b=0
 XRN00_3  botn    agndn   vss  rppd  w=4u  l=4.55u  b=0
 
-* RM
+* RM, upper half, rows 18 to 33 of tile R
 XRN01_0  strn1   botn    vss  rppd  w=4u  l=4.55u  b=0
 XRN01_1  strn1   botn    vss  rppd  w=4u  l=4.55u  b=0
 XRN01_2  strn1   botn    vss  rppd  w=4u  l=4.55u  b=0
@@ -358,6 +360,8 @@ XRN16_0  strn16  strn15  vss  rppd  w=4u  l=4.55u  b=0
 XRN16_1  strn16  strn15  vss  rppd  w=4u  l=4.55u  b=0
 XRN16_2  strn16  strn15  vss  rppd  w=4u  l=4.55u  b=0
 XRN16_3  strn16  strn15  vss  rppd  w=4u  l=4.55u  b=0
+
+* RM, lower half, rows 15 down to 1 of tile L, after the long link
 XRN17_0  strn17  strn16  vss  rppd  w=4u  l=4.55u  b=0
 XRN17_1  strn17  strn16  vss  rppd  w=4u  l=4.55u  b=0
 XRN17_2  strn17  strn16  vss  rppd  w=4u  l=4.55u  b=0
@@ -418,5 +422,109 @@ XRN31_0  outn    strn30  vss  rppd  w=4u  l=4.55u  b=0
 XRN31_1  outn    strn30  vss  rppd  w=4u  l=4.55u  b=0
 XRN31_2  outn    strn30  vss  rppd  w=4u  l=4.55u  b=0
 XRN31_3  outn    strn30  vss  rppd  w=4u  l=4.55u  b=0
+
+* ----------------------------------------------------------------------------
+* network dummies, each with both ends on one net
+* ----------------------------------------------------------------------------
+
+* columns 0 and 9 and rows 0 and 34, on vss
+XRD00_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD00_1  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD00_2  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD00_3  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD00_4  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD00_5  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD00_6  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD00_7  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD00_8  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD00_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD01_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD01_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD02_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD02_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD03_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD03_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD04_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD04_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD05_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD05_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD06_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD06_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD07_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD07_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD08_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD08_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD09_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD09_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD10_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD10_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD11_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD11_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD12_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD12_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD13_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD13_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD14_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD14_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD15_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD15_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD16_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD17_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD17_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD18_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD18_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD19_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD19_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD20_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD20_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD21_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD21_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD22_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD22_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD23_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD23_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD24_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD24_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD25_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD25_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD26_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD26_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD27_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD27_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD28_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD28_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD29_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD29_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD30_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD30_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD31_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD31_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD32_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD32_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD33_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD33_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD34_0  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD34_1  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD34_2  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD34_3  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD34_4  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD34_5  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD34_6  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD34_7  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD34_8  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+XRD34_9  vss     vss     vss  rppd  w=4u  l=4.55u  b=0
+
+* row 16 under RL of p, part of its return
+XRD16_1  agndp   agndp   vss  rppd  w=4u  l=4.55u  b=0
+XRD16_2  agndp   agndp   vss  rppd  w=4u  l=4.55u  b=0
+XRD16_3  agndp   agndp   vss  rppd  w=4u  l=4.55u  b=0
+XRD16_4  agndp   agndp   vss  rppd  w=4u  l=4.55u  b=0
+
+* row 16 under RL of n and column 9 beside it, part of its return
+XRD16_5  agndn   agndn   vss  rppd  w=4u  l=4.55u  b=0
+XRD16_6  agndn   agndn   vss  rppd  w=4u  l=4.55u  b=0
+XRD16_7  agndn   agndn   vss  rppd  w=4u  l=4.55u  b=0
+XRD16_8  agndn   agndn   vss  rppd  w=4u  l=4.55u  b=0
+XRD16_9  agndn   agndn   vss  rppd  w=4u  l=4.55u  b=0
 
 .ends

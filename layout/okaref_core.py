@@ -2,15 +2,18 @@
 # okaref_core.py: layout of the unit arrays and resistor networks
 # ----------------------------------------------------------------------------
 
+import math
 import os
+import re
 import sys
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 sys.path += [os.path.join(KIT, "libs.tech/klayout/python"),
              os.path.join(KIT, "libs.tech/klayout/python/pycell4klayout-api/source/python")]
 
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+# KLayout is loaded by build(), so the resistance figures can be computed
+# by a Python that has no klayout module.
+db = None
 
 # ----------------------------------------------------------------------------
 # Layers and rules
@@ -477,29 +480,63 @@ def draw_array(layout, top):
 # Ten columns of segments, a dummy at each end of every row, then tile L
 # (columns 1 to 4) and tile R (columns 5 to 8). Each tile of a row is one group
 # of four parallel segments. Above the middle, p takes tile L and n tile R;
-# below it they swap. Both RL groups sit in row 17 with their return port in
-# the dummy tile below them (row 16), so each return link is drawn exactly like
-# the links between the groups above them.
+# below it they swap, so RL in row 17 sits at the centroid of its RM. Rows 0,
+# 16 and 34 are dummy rows, and the dummy tile under each RL carries its return.
 NET_PITCH_X = 5.0
 NET_PITCH_Y = 6.2
-NET_ROWS = 34
+NET_COLUMNS = 10
+NET_ROWS = 35
 NET_X = ARRAY_W + 12.0
 NET_Y = (ARRAY_H - NET_ROWS * NET_PITCH_Y) / 2
-RL_ROW = 17
+DUMMY_ROWS = (0, 16, 34)
+LOWER_TOP = 15
 PORT_ROW = 16
+RL_ROW = 17
+UPPER_TOP = 33
 BAR_LOW = (-0.43, -0.13)     # contact bars of the rppd PCell, from its origin
 BAR_HIGH = (4.68, 4.98)
 BAR_INSET = 0.02
-RETURN_LABEL_Y = sum(BAR_HIGH) / 2
-TOP_LANDING = (4.68, 6.6)    # metal1 at the top of row 33, nothing above it
-LOWER_LANDING = (4.68, 5.55)  # metal1 at the top of row 15, 0.22 um below the bars of row 16
-LONG_LINK_W = 4.0
-# tile left at the top, metals, side column, height of the bend above row 16, turn column
-LONG_LINKS = (("L", (2, 3), 0, 2.3, 5), ("R", (4, 5), 9, 3.5, 4))
+LANDING = (4.68, 5.55)       # metal1 over the top bars of a half, 0.22 um below the dummy bars above
+
+# upper and lower tile of each network
+HALVES = {"p": ("L", "R"), "n": ("R", "L")}
+
+# Both long links run on metal2 and metal3 with the same landings. The p link
+# goes round the n link (outer lane left of column 0, rows 14 and 34), so the
+# two never cross. A long link lies in RM alone and is matched when RL's own
+# link and return carry a 31st of it. The returns cannot be made much lower
+# than 0.2 Ohm, so the lanes are narrowed to about 6.5 Ohm, p's wider than n's
+# to make up its extra length.
+LINK_METALS = ("metal2", "metal3")
+LINK_W = {"p": 1.22, "n": 1.06}
+OUTER_X = -3.0               # lane centres from the origin of column 0
+INNER_X = 2.0
+LANE_Y = 2.3                 # lane centre above a row's origin
+LANDING_VIA = (7, 2)         # columns and rows of each via array, one array a column
+
+# The p return is lifted from its dummy tile to metal2 and metal3 and runs
+# over the n return, which stays on metal1. Both end at the right edge.
+RETURN_TOP = 2.7             # top of the p return's band above the RL row's origin
+RETURN_GAP = 0.62            # wide metal2 and metal3 spacing (M2.f) to the landing plates below
+PORT_VIA = (39, 12)
+PORT_VIA_PITCH = 0.48
+EDGE_GAP = 0.22              # n return to the bars of the dummy above it, in column 9
 
 
 def segment_origin(column, row):
     return NET_X + 0.2 + column * NET_PITCH_X, NET_Y + 0.61 + row * NET_PITCH_Y
+
+
+def row_y(row):
+    return segment_origin(0, row)[1]
+
+
+def column_x(column):
+    return segment_origin(column, 0)[0]
+
+
+def edge_x():
+    return column_x(NET_COLUMNS - 1) + 4.45
 
 
 def tile_columns(tile):
@@ -508,28 +545,85 @@ def tile_columns(tile):
 
 def tile_span(tile):
     columns = tile_columns(tile)
-    return segment_origin(columns[0], 0)[0] + BAR_INSET, segment_origin(columns[-1], 0)[0] + 4.0 - BAR_INSET
+    return column_x(columns[0]) + BAR_INSET, column_x(columns[-1]) + 4.0 - BAR_INSET
 
 
-def long_link_points(side, turn):
-    """Centres of the top and lower landings, and x of the side and turn columns."""
-    top_y = segment_origin(0, NET_ROWS - 1)[1] + sum(TOP_LANDING) / 2
-    lower_y = segment_origin(0, PORT_ROW - 1)[1] + sum(LOWER_LANDING) / 2
-    return top_y, lower_y, segment_origin(side, 0)[0] + 2.0, segment_origin(turn, 0)[0] + 2.0
+def tile_centres(tile):
+    return [column_x(column) + 2.0 for column in tile_columns(tile)]
+
+
+def is_dummy(column, row):
+    return column in (0, NET_COLUMNS - 1) or row in DUMMY_ROWS
+
+
+def group_tiles(network):
+    """{row: tile} of the 32 groups of a network, RL in RL_ROW."""
+    upper, lower = HALVES[network]
+    groups = {row: lower for row in range(1, LOWER_TOP + 1)}
+    groups.update({row: upper for row in range(RL_ROW, UPPER_TOP + 1)})
+    return groups
+
+
+def dummy_nets():
+    """{(column, row): net} of every dummy segment, both ends on that net."""
+    nets = {}
+    for row in range(NET_ROWS):
+        for column in range(NET_COLUMNS):
+            if not is_dummy(column, row):
+                continue
+            nets[(column, row)] = "vss"
+            if row == PORT_ROW and column in tile_columns(HALVES["p"][0]):
+                nets[(column, row)] = "agndp"
+            elif row == PORT_ROW and (column in tile_columns(HALVES["n"][0]) or column == NET_COLUMNS - 1):
+                nets[(column, row)] = "agndn"
+    return nets
+
+
+def lane_paths():
+    """Centre lines of both long links, (x, y) corner points from the upper landing's plate to the lower one's."""
+    x0 = column_x(0)
+    left_l, left_r = tile_span("L")[0], tile_span("R")[0]
+    return {
+        "p": [(left_l, row_y(NET_ROWS - 1) + LANE_Y), (x0 + OUTER_X, row_y(NET_ROWS - 1) + LANE_Y),
+              (x0 + OUTER_X, row_y(LOWER_TOP - 1) + LANE_Y), (left_r, row_y(LOWER_TOP - 1) + LANE_Y)],
+        "n": [(left_r, row_y(UPPER_TOP) + LANE_Y), (x0 + INNER_X, row_y(UPPER_TOP) + LANE_Y),
+              (x0 + INNER_X, row_y(LOWER_TOP) + LANE_Y), (left_l, row_y(LOWER_TOP) + LANE_Y)],
+    }
+
+
+def link_plates(network):
+    """(tile, bottom, top) of the metal2/3 plates over the upper and the lower landing."""
+    upper, lower = HALVES[network]
+    half = LINK_W[network] / 2
+    top_landing = row_y(UPPER_TOP) + LANDING[1]
+    low_landing = row_y(LOWER_TOP) + LANDING[1]
+    if network == "p":
+        return ((upper, row_y(UPPER_TOP) + LANDING[0], row_y(NET_ROWS - 1) + LANE_Y + half),
+                (lower, row_y(LOWER_TOP - 1) + LANE_Y - half, low_landing))
+    return ((upper, row_y(UPPER_TOP) + LANE_Y - half, top_landing),
+            (lower, row_y(LOWER_TOP) + LANE_Y - half, low_landing))
+
+
+def return_band(network):
+    """(x1, y1, x2, y2) of the return from the dummy tile under RL to the right edge."""
+    tile = HALVES[network][0]
+    if network == "p":
+        bottom = row_y(LOWER_TOP) + LANDING[1] + RETURN_GAP
+        return tile_span(tile)[0], bottom, edge_x(), row_y(RL_ROW) + RETURN_TOP
+    return tile_span(tile)[0], row_y(PORT_ROW) + BAR_LOW[0], edge_x(), row_y(RL_ROW) + BAR_LOW[1]
 
 
 def draw_networks(layout, top):
     c = Canvas(layout, top)
     segment = device(layout, "rppd", "4u", "4.55u")
     for row in range(NET_ROWS):
-        for column in range(10):
+        for column in range(NET_COLUMNS):
             c.place(segment, *segment_origin(column, row))
 
-    # dummies, each shorted by a strip at its side
+    # dummies, each shorted by a strip at its side; the port tiles are plates
     for row in range(NET_ROWS):
-        for column in range(10):
-            dummy = column in (0, 9) or row in (0, PORT_ROW)
-            if not dummy:
+        for column in range(NET_COLUMNS):
+            if not is_dummy(column, row) or (row == PORT_ROW and 0 < column < NET_COLUMNS - 1):
                 continue
             x, y = segment_origin(column, row)
             if column == 0:
@@ -541,15 +635,15 @@ def draw_networks(layout, top):
                 c.box("metal1", x + 3.5, y + BAR_LOW[0], x + 4.45, y + BAR_LOW[1])
                 c.box("metal1", x + 3.5, y + BAR_HIGH[0], x + 4.45, y + BAR_HIGH[1])
 
-    # The dummies of the outer columns and of row 0 are tied to vss, so that no
-    # net of the extracted netlist floats.
-    left_x = segment_origin(0, 0)[0]
-    right_x = segment_origin(9, 0)[0]
-    bottom_y = segment_origin(0, 0)[1]
-    top_y = segment_origin(0, NET_ROWS - 1)[1]
+    # Every dummy outside the port tiles is tied to vss, so that no net of the
+    # extracted netlist floats. The right strip stops short of the n return.
+    left_x, right_x = column_x(0), column_x(NET_COLUMNS - 1)
+    bottom_y, top_y = row_y(0), row_y(NET_ROWS - 1)
     c.box("metal1", left_x - 0.45, bottom_y + BAR_LOW[0], left_x - 0.15, top_y + BAR_HIGH[1])
-    c.box("metal1", right_x + 4.15, bottom_y + BAR_LOW[0], right_x + 4.45, top_y + BAR_HIGH[1])
+    c.box("metal1", right_x + 4.15, bottom_y + BAR_LOW[0], right_x + 4.45, row_y(LOWER_TOP) + BAR_HIGH[1])
+    c.box("metal1", right_x + 4.15, row_y(RL_ROW) + BAR_LOW[0], right_x + 4.45, top_y + BAR_HIGH[1])
     c.box("metal1", left_x - 0.45, bottom_y + BAR_LOW[0], right_x + 4.45, bottom_y + BAR_LOW[1])
+    c.box("metal1", left_x - 0.45, top_y + BAR_HIGH[0], right_x + 4.45, top_y + BAR_HIGH[1])
     vss_w = dict((name, width) for name, _, width in TRACKS)["vss"]
     c.stack(1, 3, left_x - 0.3, TRACK_Y["vss"], lower=(0.3, 0.39))
     c.box("metal3", ARRAY_W, TRACK_Y["vss"] - vss_w / 2, left_x - 0.1, TRACK_Y["vss"] + vss_w / 2)
@@ -557,114 +651,209 @@ def draw_networks(layout, top):
     # links between groups: a strap from the bars of one row to the bars of the next
     for tile in ("L", "R"):
         left, right = tile_span(tile)
-        for row in list(range(1, 15)) + list(range(PORT_ROW, NET_ROWS - 1)):
-            y = segment_origin(0, row)[1]
+        for row in list(range(1, LOWER_TOP)) + list(range(RL_ROW, UPPER_TOP)):
+            y = row_y(row)
             c.box("metal1", left, y + BAR_HIGH[0], right, y + NET_PITCH_Y + BAR_LOW[1])
-        for row, (low, high) in ((PORT_ROW - 1, LOWER_LANDING), (NET_ROWS - 1, TOP_LANDING)):
-            y = segment_origin(0, row)[1]
-            c.box("metal1", left, y + low, right, y + high)
-        y = segment_origin(0, 1)[1]
+        for row in (LOWER_TOP, UPPER_TOP):
+            c.box("metal1", left, row_y(row) + LANDING[0], right, row_y(row) + LANDING[1])
+        y = row_y(1)
         c.box("metal1", left, y - 0.70, right, y + BAR_LOW[1])
 
-    # long links from the top of the upper half to the top of the lower half,
-    # p on metal2 and metal3, n on metal4 and metal5
-    for tile, metals, side, bend, turn in LONG_LINKS:
-        top_y, lower_y, side_x, turn_x = long_link_points(side, turn)
-        bend_y = segment_origin(0, PORT_ROW)[1] + bend
-        other = "R" if tile == "L" else "L"
-        for column in tile_columns(tile):
-            c.stack(1, metals[-1], segment_origin(column, 0)[0] + 2.0, top_y, columns=7, rows=3, pitch=0.48)
-        for column in tile_columns(other):
-            c.stack(1, metals[-1], segment_origin(column, 0)[0] + 2.0, lower_y, columns=7, rows=2, pitch=0.48)
-        half = LONG_LINK_W / 2
-        for metal in metals:
-            name = f"metal{metal}"
-            base = segment_origin(0, NET_ROWS - 1)[1]
+        # port tile: one metal1 plate from its bottom bars to the bottom bars of RL
+        c.box("metal1", left, row_y(PORT_ROW) + BAR_LOW[0], right, row_y(RL_ROW) + BAR_LOW[1])
+
+    # long links
+    for network, path in lane_paths().items():
+        half = LINK_W[network] / 2
+        for tile, low, high in link_plates(network):
             span = tile_span(tile)
-            c.box(name, min(side_x - half, span[0]), base + TOP_LANDING[0], max(side_x + half, span[1]), base + TOP_LANDING[1])
-            c.box(name, side_x - half, bend_y - half, side_x + half, base + TOP_LANDING[1])
-            c.box(name, min(side_x, turn_x) - half, bend_y - half, max(side_x, turn_x) + half, bend_y + half)
-            base = segment_origin(0, PORT_ROW - 1)[1]
-            c.box(name, turn_x - half, base + LOWER_LANDING[0], turn_x + half, bend_y + half)
-            span = tile_span(other)
-            c.box(name, span[0], base + LOWER_LANDING[0], span[1], base + LOWER_LANDING[1])
+            for metal in LINK_METALS:
+                c.box(metal, span[0], low, span[1], high)
+        for (x1, y1), (x2, y2) in zip(path, path[1:]):
+            for metal in LINK_METALS:
+                c.box(metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+        for row, tile in ((UPPER_TOP, HALVES[network][0]), (LOWER_TOP, HALVES[network][1])):
+            for x in tile_centres(tile):
+                c.stack(1, 3, x, row_y(row) + sum(LANDING) / 2, *LANDING_VIA, pitch=0.48)
+
+    # returns: p lifted to metal2 and metal3 over its whole port tile, n on
+    # metal1, narrowed in column 9 to clear the dummy bars above it
+    x1, y1, x2, y2 = return_band("p")
+    for metal in LINK_METALS:
+        c.box(metal, x1, y1, x2, y2)
+    left, right = tile_span("L")
+    c.stack(1, 3, (left + right) / 2, (y1 + row_y(RL_ROW) + BAR_LOW[1]) / 2, *PORT_VIA, pitch=PORT_VIA_PITCH)
+    _, y1, x2, _ = return_band("n")
+    c.box("metal1", tile_span("R")[1], y1, x2, row_y(RL_ROW) + BAR_LOW[0] - EDGE_GAP)
 
     # feeds from the array on metal5
-    feeds = {"outn": ("L", segment_origin(0, 1)[1] - 0.415, None),
-             "outp": ("R", segment_origin(0, 1)[1] - 0.415, segment_origin(0, 0)[1] + 2.3),
-             "botp": ("L", segment_origin(0, RL_ROW)[1] + 5.375, None),
-             "botn": ("R", segment_origin(0, RL_ROW)[1] + 5.375, segment_origin(0, RL_ROW + 1)[1] + 2.3)}
+    feeds = {"outn": ("L", row_y(1) - 0.415, None),
+             "outp": ("R", row_y(1) - 0.415, row_y(0) + 2.3),
+             "botp": ("L", row_y(RL_ROW) + 5.375, None),
+             "botn": ("R", row_y(RL_ROW) + 5.375, row_y(RL_ROW + 1) + 2.3)}
     for name, (tile, land_y, run_y) in feeds.items():
         strap_x = right_strap_x(name)
         run_y = run_y or land_y
         c.via(4, strap_x, run_y, lower=(STRAP_W, 0.39))
         span = tile_span(tile)
-        turn_x = segment_origin(tile_columns(tile)[0], 0)[0] + 2.0
+        turn_x = tile_centres(tile)[0]
         c.box("metal5", strap_x - 0.2, run_y - 0.3, turn_x + 0.3, run_y + 0.3)
         c.box("metal5", turn_x - 0.3, min(run_y, land_y) - 0.3, turn_x + 0.3, max(run_y, land_y) + 0.3)
         c.box("metal5", turn_x - 0.3, land_y - 0.3, span[1], land_y + 0.3)
-        for column in tile_columns(tile):
-            c.stack(1, 5, segment_origin(column, 0)[0] + 2.0, land_y, columns=3)
+        for x in tile_centres(tile):
+            c.stack(1, 5, x, land_y, columns=3)
 
-    # ports on the network
-    for name, tile, row, y in (("outp", "R", 1, BAR_LOW[0] - 0.1), ("outn", "L", 1, BAR_LOW[0] - 0.1),
-                               ("agndp", "L", PORT_ROW, RETURN_LABEL_Y), ("agndn", "R", PORT_ROW, RETURN_LABEL_Y)):
-        x, base = segment_origin(tile_columns(tile)[0], row)
-        c.label("metal1", name, x + 2.0, base + y)
+    # ports: outputs on the networks, returns at the right edge
+    for name, tile in (("outp", "R"), ("outn", "L")):
+        c.label("metal1", name, tile_centres(tile)[0], row_y(1) + BAR_LOW[0] - 0.1)
+    for name, network, metal in (("agndp", "p", "metal3"), ("agndn", "n", "metal1")):
+        _, y1, x2, _ = return_band(network)
+        c.label(metal, name, x2 - 0.2, y1 + 1.0)
 
 
 # ----------------------------------------------------------------------------
-# Resistance of the drawn links and lines
+# Resistance of the drawn links, returns and lines
 # ----------------------------------------------------------------------------
+
+PAIR_SHEET = 1 / (1 / SHEET["metal2"] + 1 / SHEET["metal3"])
+
+
+def collected_ohm(sheet, height, distances):
+    """Mean drop of equal currents fed into a strip at the given distances from its end, per ampere in all.
+
+    The segments of a group are in parallel, so the group sees the mean of
+    their drops to the collection point.
+    """
+    if not distances or height <= 0 or min(distances) < 0:
+        raise ValueError("a strip needs a height and at least one feed at a distance of zero or more")
+    count = len(distances)
+    order = sorted(distances)
+    drop = 0.0
+    total = 0.0
+    for k, distance in enumerate(order):
+        previous = order[k - 1] if k else 0.0
+        # current through the piece from the previous feed to this one
+        drop += sheet * (distance - previous) / height * (count - k) / count
+        total += drop
+    return total / count
+
+
+def via_ohm(levels, cuts):
+    return levels * VIA_OHM / cuts
 
 
 def link_ohm(row):
     """The link from the bars at the top of one row to the bars at the bottom of the next."""
-    length = segment_origin(0, row + 1)[1] + sum(BAR_LOW) / 2 - segment_origin(0, row)[1] - sum(BAR_HIGH) / 2
+    length = row_y(row + 1) + sum(BAR_LOW) / 2 - row_y(row) - sum(BAR_HIGH) / 2
     return SHEET["metal1"] * length / (4.0 - 2 * BAR_INSET) / 4
 
 
-def remainder_ohm():
-    """Metal1 from the end of a return link, the centre of the port tile's bars, to the port's label."""
-    return SHEET["metal1"] * abs(RETURN_LABEL_Y - sum(BAR_HIGH) / 2) / (4.0 - 2 * BAR_INSET)
+def path_squares(path, width):
+    return sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(path, path[1:])) / width
 
 
-def long_link_ohm(tile):
-    """From the top of the upper half to the top of the lower half, squares and vias counted."""
-    _, metals, side, bend, turn = next(link for link in LONG_LINKS if link[0] == tile)
-    top_y, lower_y, side_x, turn_x = long_link_points(side, turn)
-    bend_y = segment_origin(0, PORT_ROW)[1] + bend
-    squares = (top_y - bend_y + abs(side_x - turn_x) + bend_y - lower_y) / LONG_LINK_W
-    # each landing bar counted as two pitches of its length
-    squares += 2 * NET_PITCH_X / (TOP_LANDING[1] - TOP_LANDING[0])
-    squares += 2 * NET_PITCH_X / (LOWER_LANDING[1] - LOWER_LANDING[0])
-    sheet = 1 / sum(1 / SHEET[f"metal{metal}"] for metal in metals)
-    levels = metals[-1] - 1
-    vias = levels * VIA_OHM / (7 * 3 * 4) + levels * VIA_OHM / (7 * 2 * 4)
-    return sheet * squares + vias
+def long_link_ohm(network):
+    """From the upper landing to the lower one: via arrays, both plates and the lanes."""
+    path = lane_paths()[network]
+    landing_cuts = LANDING_VIA[0] * LANDING_VIA[1] * 4
+    total = 2 * via_ohm(2, landing_cuts)
+    for tile, low, high in link_plates(network):
+        edge = tile_span(tile)[0]
+        total += collected_ohm(PAIR_SHEET, high - low, [x - edge for x in tile_centres(tile)])
+    return total + PAIR_SHEET * path_squares(path, LINK_W[network])
+
+
+def return_ohm(network):
+    """From the port tile under RL to its pin at the right edge."""
+    tile = HALVES[network][0]
+    left, right = tile_span(tile)
+    feeds = [right - x for x in tile_centres(tile)]
+    x1, y1, x2, y2 = return_band(network)
+    if network == "p":
+        plate = (row_y(RL_ROW) + BAR_LOW[1]) - (row_y(PORT_ROW) + BAR_LOW[0])
+        lift = SHEET["metal1"] * plate / 3 / (right - left) + via_ohm(2, PORT_VIA[0] * PORT_VIA[1])
+        band = collected_ohm(PAIR_SHEET, y2 - y1, feeds) + PAIR_SHEET * (x2 - right) / (y2 - y1)
+        return lift + band
+    narrow = row_y(RL_ROW) + BAR_LOW[0] - EDGE_GAP - y1
+    return (collected_ohm(SHEET["metal1"], y2 - y1, feeds)
+            + SHEET["metal1"] * (x2 - right) / narrow)
 
 
 def line_ohm(metal, length, width):
     return SHEET[metal] * length / width
 
 
-def report():
+def network_figures(network):
+    """Both sides of a network. RM carries the 29 links between its own groups,
+    the upper half of the link that botp or botn lands on, and the long link;
+    RL carries the lower half of that link, its own link and the return."""
+    link = link_ohm(RL_ROW + 1)
+    rm_links = (UPPER_TOP - RL_ROW - 1 + LOWER_TOP - 1) * link + link / 2
+    long_link = long_link_ohm(network)
+    rl_link = link_ohm(PORT_ROW) + link / 2
+    return_path = return_ohm(network)
+    rm_side = rm_links + long_link
+    rl_side = rl_link + return_path
+    return {
+        f"rm_links_{network}_ohm": rm_links,
+        f"long_link_{network}_ohm": long_link,
+        f"rl_link_{network}_ohm": rl_link,
+        f"return_{network}_ohm": return_path,
+        f"remainder_{network}_ohm": remainder(rm_side, rl_side),
+    }
+
+
+def remainder(rm_side, rl_side):
+    """What the RL side carries beyond its share, rm_side / 31, of the RM side's wiring."""
+    return rl_side - rm_side / 31
+
+
+def report_figures():
     track = dict((name, width) for name, _, width in TRACKS)
-    figures = [
-        ("rm_link_ohm", link_ohm(RL_ROW + 1)),
-        ("rl_link_p_ohm", link_ohm(PORT_ROW)),
-        ("rl_link_n_ohm", link_ohm(PORT_ROW)),
-        ("return_remainder_p_ohm", remainder_ohm()),
-        ("return_remainder_n_ohm", remainder_ohm()),
-        ("long_link_p_ohm", long_link_ohm("L")),
-        ("long_link_n_ohm", long_link_ohm("R")),
-        ("vdd_track_ohm", line_ohm("metal3", ARRAY_W, track["vdd"])),
-        ("vdd_strap_ohm", line_ohm("metal4", ARRAY_H, 3.0)),
-        ("vbp_track_ohm", line_ohm("metal3", track_span("vbp")[1] - track_span("vbp")[0], track["vbp"])),
-        ("vbp_strap_ohm", line_ohm("metal5", ARRAY_H - 2 * UNIT_H + 1.0, STRAP_W)),
-    ]
-    for name, value in figures:
+    figures = {"rm_link_ohm": link_ohm(RL_ROW + 1)}
+    figures.update(network_figures("p"))
+    figures.update(network_figures("n"))
+    figures.update({
+        "network_dummies": len(dummy_nets()),
+        "vdd_track_ohm": line_ohm("metal3", ARRAY_W, track["vdd"]),
+        "vdd_strap_ohm": line_ohm("metal4", ARRAY_H, 3.0),
+        "vbp_track_ohm": line_ohm("metal3", track_span("vbp")[1] - track_span("vbp")[0], track["vbp"]),
+        "vbp_strap_ohm": line_ohm("metal5", ARRAY_H - 2 * UNIT_H + 1.0, STRAP_W),
+    })
+    return figures
+
+
+def report():
+    for name, value in report_figures().items():
         print(f"{name} = {value:.4g}")
+
+
+NETWORK_NAMES = tuple(f"{part}_{network}_ohm" for network in "pn"
+                      for part in ("rm_links", "long_link", "rl_link", "return", "remainder"))
+
+
+def parse_report(text):
+    """{name: value} of a printed report. A garbled, repeated or missing figure is an error."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        if not equals or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise ValueError(f"line {number} is not 'name = value': {line!r}")
+        try:
+            figure = float(value)
+        except ValueError:
+            raise ValueError(f"line {number} has no number: {line!r}") from None
+        if not math.isfinite(figure):
+            raise ValueError(f"line {number} is not finite: {line!r}")
+        if name in figures:
+            raise ValueError(f"line {number} repeats {name}")
+        figures[name] = figure
+    missing = [name for name in NETWORK_NAMES if name not in figures]
+    if missing:
+        raise ValueError(f"the report lacks {', '.join(missing)}")
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -672,7 +861,15 @@ def report():
 # ----------------------------------------------------------------------------
 
 
+def load_klayout():
+    global db
+    import klayout.db
+    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+    db = klayout.db
+
+
 def build():
+    load_klayout()
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("okaref_core")
