@@ -10,7 +10,7 @@
 XCORE  vdd  vss  agndp  agndn  vbp  vbc  lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4  outp  outn  okaref_core
 
 * returns
-RRETP  agndp  gndp  0.1
-RRETN  agndn  gndn  0.1
+RRETP  agndp  gndp  0.2078
+RRETN  agndn  gndn  0.2082
 
 .ends okaref_array
