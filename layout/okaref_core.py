@@ -605,7 +605,11 @@ def link_plates(network):
 
 
 def return_band(network):
-    """(x1, y1, x2, y2) of the return from the dummy tile under RL to the right edge."""
+    """(x1, y1, x2, y2) of the return from the dummy tile under RL to the right edge.
+
+    The n return is this tall over its tile only. Beyond the tile it is cut
+    down by EDGE_GAP below the column 9 dummy of the RL row.
+    """
     tile = HALVES[network][0]
     if network == "p":
         bottom = row_y(LOWER_TOP) + LANDING[1] + RETURN_GAP
