@@ -97,7 +97,7 @@ xlo4_15   vdd  vss  vbp  vbc  lo4  botp  botn  okaref_unit
 * dummy ring
 * ----------------------------------------------------------------------------
 
-* dummy stacks, every terminal on vdd
+* dummy stacks, every terminal on vdd: 36 in the ring and 2 inside the array
 XMD1_0   vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
 XMD2_0   vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
 XMD3_0   vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
@@ -146,6 +146,72 @@ XMD3_14  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.
 XMD1_15  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
 XMD2_15  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
 XMD3_15  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_16  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_16  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_16  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_17  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_17  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_17  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_18  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_18  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_18  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_19  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_19  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_19  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_20  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_20  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_20  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_21  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_21  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_21  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_22  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_22  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_22  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_23  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_23  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_23  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_24  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_24  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_24  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_25  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_25  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_25  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_26  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_26  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_26  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_27  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_27  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_27  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_28  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_28  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_28  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_29  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_29  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_29  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_30  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_30  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_30  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_31  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_31  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_31  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_32  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_32  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_32  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_33  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_33  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_33  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_34  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_34  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_34  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_35  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_35  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_35  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_36  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_36  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_36  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
+XMD1_37  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD2_37  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=4u  l=10u  as=1.2p  ad=1.2p  ps=8.6u   pd=8.6u
+XMD3_37  vdd  vdd  vdd  vdd  sg13_hv_pmos  w=8u  l=1u   as=2.4p  ad=2.4p  ps=16.6u  pd=16.6u
 
 * ----------------------------------------------------------------------------
 * network p, RL to its own return and RM of 31 RL groups above it

@@ -97,20 +97,28 @@ UNIT_W = 16.0
 UNIT_H = 18.8
 
 # M3 tracks over every unit row: (name, centre, width)
-# Every switching track lies over the select logic, below the vdd_low track.
-# The bias tracks lie above it, over the source pairs, each with a supply
-# track on both sides, so no switching net runs beside or under them.
+# The select tracks lie at the bottom, then the outputs, each with a vss
+# shield on both sides, so no output runs beside a select line or another
+# output and all four see the same neighbours. The bias tracks lie above
+# vdd_low, over the source pairs, each with a supply track on both sides.
 SEL = ["lo0", "lo1", "lo2", "lo3", "lo4", "hi0", "hi1", "hi2", "hi3", "hi4"]
 OUTPUTS = ["outp", "outn", "botp", "botn"]
-SIGNAL_W = 0.24
+SHIELDS = ["shield0", "shield1", "shield2", "shield3", "shield4"]
+SIGNAL_W = 0.2
+SIGNAL_PITCH = 0.41
+SIGNAL_ORDER = SEL + ["shield0", "botp", "shield1", "outp", "shield2", "outn", "shield3", "botn", "shield4"]
 TRACKS = ([("vss", 0.575, 0.75)]
-          + [(name, 1.32 + 0.46 * k, SIGNAL_W) for k, name in enumerate(SEL + OUTPUTS)]
-          + [("vdd_low", 8.92, 2.5), ("vbp", 10.7, 0.5), ("vdd", 14.25, 6.0), ("vbc", 17.9, 0.6)])
+          + [(name, 1.29 + SIGNAL_PITCH * k, SIGNAL_W) for k, name in enumerate(SIGNAL_ORDER)]
+          + [("vdd_low", 9.59, 1.16), ("vbp", 10.7, 0.5), ("vdd", 14.25, 6.0), ("vbc", 17.9, 0.6)])
 TRACK_Y = {name: y for name, y, _ in TRACKS}
+TRACK_W = {name: width for name, _, width in TRACKS}
 SUPPLY_TRACKS = ("vss", "vdd_low", "vdd")
 
 # x of the M2 stub of each unit port that lands on a track
 STUB_X = {"sel": 1.0, "outp": 12.76, "outn": 14.36, "vbp": 6.0, "vbc": 12.84}
+
+# y of the via1 where each select and output stub starts
+STUB_BASE = {"sel": 3.1, "outp": 5.4, "outn": 5.4}
 
 # via2 from a stub onto a narrow track, no metal wider than the stub or the track
 TRACK_PAD = (0.39, SIGNAL_W)
@@ -228,15 +236,16 @@ def draw_unit(layout):
         c.box("cont", contact, 3.02, contact + CONT, 3.18)
 
     # vdd shield between the gate drivers and the source pair gates, and
-    # between the drain stub and the lower pair
-    c.box("metal2", 0.9, 7.3, 13.17, 7.54)
+    # between the drain stub and the lower pair. It reaches up to 8.95 um
+    # because the top output tracks pass over the edge of the lower pair's
+    # gate (vbp) there, and it keeps 0.24 um from the drain stub as a wide line.
+    c.box("metal2", 0.9, 7.3, 13.14, 8.95)
     c.box("metal2", 12.6, 7.3, 12.95, 9.85)
 
     # sel, to both gates
     c.box("metal1", 2.645, 2.945, 6.655, 3.255)
     c.via(1, 4.5, 3.1)
     c.box("metal2", 0.805, 2.905, 4.695, 3.295)
-    c.box("metal2", 0.85, 1.1, 1.15, TRACK_Y["hi4"] + 0.21)
 
     # selb
     c.box("metal1", 6.9, 2.2, 7.06, 6.0)
@@ -284,10 +293,10 @@ def draw_unit(layout):
     # outputs
     c.box("metal1", 12.68, 2.0, 12.84, 5.7)
     c.box("metal1", 14.28, 2.0, 14.44, 5.7)
-    c.via(1, 12.76, 5.05)
-    c.via(1, 14.36, 5.05)
-    c.box("metal2", 12.61, 4.855, 12.91, TRACK_Y["botp"] + 0.21)
-    c.box("metal2", 14.21, 4.855, 14.51, TRACK_Y["botn"] + 0.2)
+    # The stubs up to the tracks are drawn with the array, so that each ends
+    # at its own track and passes under as few other outputs as it can.
+    c.via(1, STUB_X["outp"], STUB_BASE["outp"])
+    c.via(1, STUB_X["outn"], STUB_BASE["outn"])
 
     # The cascode drain runs in metal1 under the bias tracks, so a vdd strip
     # of metal2 covers it from the end of the drain stub up.
@@ -316,12 +325,14 @@ def draw_dummy(layout):
 
 # One letter a unit, top row first: upper groups A B C D E (hi0 .. hi4), lower
 # groups a b c d e (lo0 .. lo4), x a dummy. The ring of dummies is added around
-# this map. Every group of two or more is symmetric about the array's centre,
-# so a linear gradient cancels in it, and the two single units sit half a pitch
-# either side of the centre. Both groups of 16 have the whole array's mean
-# square distance from the centre along each axis, so a quadratic gradient
-# moves them like the mean unit, and each lower group of 8 is the transpose of
-# the upper one.
+# this map, so 38 dummy stacks are drawn, 36 in the ring and 2 inside. Every
+# group of two or more is symmetric about the array's centre, so a linear
+# gradient cancels in it, and the two single units sit half a pitch either side
+# of the centre along both axes. Each lower group of 8 is the transpose of the
+# upper one. The mean square distance from the centre, in unit pitches squared,
+# is 5.41 along each axis for the whole array and 5.25 for both groups of 16.
+# hi3 has 6.25 along x and 4.25 along y, and lo3 the reverse. The script
+# prints every group's figures.
 PLACEMENT = [
     "cdeEEedc",
     "DCEeeECD",
@@ -351,6 +362,24 @@ def unit_map():
     return units
 
 
+def mean_square_distances():
+    """{group: (x, y)} in unit pitches squared from the array's centre, "array" for all units."""
+    centre = (len(PLACEMENT[0]) - 1) / 2, (len(PLACEMENT) - 1) / 2
+    points = {"array": []}
+    for (column, row), (select, _, _) in unit_map().items():
+        offset = (column - centre[0], row - centre[1])
+        points.setdefault(select, []).append(offset)
+        points["array"].append(offset)
+    return {name: tuple(sum(point[axis] ** 2 for point in group) / len(group) for axis in (0, 1))
+            for name, group in points.items()}
+
+
+def placement_report():
+    for name, (along_x, along_y) in sorted(mean_square_distances().items()):
+        print(f"msd_{name}_x = {along_x:.4g}")
+        print(f"msd_{name}_y = {along_y:.4g}")
+
+
 # ----------------------------------------------------------------------------
 # Array, tracks and straps
 # ----------------------------------------------------------------------------
@@ -362,6 +391,7 @@ LEFT_STRAPS = SEL
 RIGHT_STRAPS = OUTPUTS
 BIAS_STRAPS = ["vbp", "vbc"]
 STRAP_W = 0.5
+OUTPUT_STRAP_W = 0.3
 
 # The bias straps run on metal5 between vdd guards, over a vdd plane of
 # metal4 that shields them from the select tracks passing under it.
@@ -382,6 +412,11 @@ def bias_strap_x(name):
     return -1.5 - BIAS_STRAPS.index(name)
 
 
+def via_rows(width, most=3):
+    """Rows of a via3 array at 0.48 um pitch whose pads fit inside a track."""
+    return max(1, min(most, int((width - 0.39) / 0.48 + 1e-6) + 1))
+
+
 def track_span(name):
     """x of both ends of a track in a row of units."""
     if name in LEFT_STRAPS:
@@ -390,6 +425,8 @@ def track_span(name):
         return 0, right_strap_x(name) + 0.45
     if name in BIAS_STRAPS:
         return bias_strap_x(name) - 0.45, ARRAY_W - UNIT_W + 1.0
+    if name in SHIELDS:
+        return SHIELD_X[0] + 0.1, right_strap_x(RIGHT_STRAPS[-1]) + 0.75
     return SHIELD_X[0] + 0.1, ARRAY_W
 
 
@@ -405,9 +442,10 @@ def draw_array(layout, top):
             if inner in units:
                 select, pair, name = units[inner]
                 c.place(unit, x, y)
-                c.via(2, x + STUB_X["sel"], y + TRACK_Y[select], lower=STUB_PAD, upper=TRACK_PAD)
-                c.via(2, x + STUB_X["outp"], y + TRACK_Y[pair[0]], lower=STUB_PAD, upper=TRACK_PAD)
-                c.via(2, x + STUB_X["outn"], y + TRACK_Y[pair[1]], lower=STUB_PAD, upper=TRACK_PAD)
+                for port, net in (("sel", select), ("outp", pair[0]), ("outn", pair[1])):
+                    stub_x, base, track = x + STUB_X[port], y + STUB_BASE[port], y + TRACK_Y[net]
+                    c.box("metal2", stub_x - 0.15, min(base, track - 0.21), stub_x + 0.15, max(base, track + 0.21))
+                    c.via(2, stub_x, track, lower=STUB_PAD, upper=TRACK_PAD)
                 c.via(2, x + STUB_X["vbp"], y + TRACK_Y["vbp"])
                 c.via(2, x + STUB_X["vbc"], y + TRACK_Y["vbc"])
                 placed[name] = (x, y)
@@ -423,16 +461,17 @@ def draw_array(layout, top):
                 continue
             left, right = track_span(name)
             c.box("metal3", left, y + centre - width / 2, right, y + centre + width / 2)
-            if name in LEFT_STRAPS or name in RIGHT_STRAPS:
-                strap = left_strap_x(name) if name in LEFT_STRAPS else right_strap_x(name)
-                c.via(3, strap, y + centre, lower=TRACK_PAD)
+            if name in LEFT_STRAPS:
+                c.via(3, left_strap_x(name), y + centre, lower=TRACK_PAD)
+            elif name in RIGHT_STRAPS:
+                c.via(3, right_strap_x(name), y + centre, lower=TRACK_PAD, upper=(OUTPUT_STRAP_W, 0.39))
             elif name in BIAS_STRAPS:
                 x = bias_strap_x(name)
                 c.stack(3, 5, x, y + centre)
                 reach = 0.195 + HOLE
                 holes.insert(db.DBox(x - reach, y + centre - reach, x + reach, y + centre + reach).to_itype(layout.dbu))
-            elif name != "vss" and 0 < row < ROWS - 1:
-                c.via(3, SHIELD_X[0] + 0.8, y + centre, columns=2, rows=3, pitch=0.48)
+            elif name in ("vdd_low", "vdd") and 0 < row < ROWS - 1:
+                c.via(3, SHIELD_X[0] + 0.8, y + centre, columns=2, rows=via_rows(width), pitch=0.48)
 
     # select straps at the left, output straps at the right
     for name in LEFT_STRAPS:
@@ -441,7 +480,7 @@ def draw_array(layout, top):
         c.label("metal4", name, x, UNIT_H)
     for name in RIGHT_STRAPS:
         x = right_strap_x(name)
-        c.box("metal4", x - STRAP_W / 2, NET_Y + 1.0, x + STRAP_W / 2, ARRAY_H - UNIT_H + 0.5)
+        c.box("metal4", x - OUTPUT_STRAP_W / 2, NET_Y + 1.0, x + OUTPUT_STRAP_W / 2, ARRAY_H - UNIT_H + 0.5)
 
     # bias straps over their vdd plane
     plane = db.Region(db.DBox(SHIELD_X[0], UNIT_H - 1.0, SHIELD_X[1], ARRAY_H - UNIT_H + 1.0).to_itype(layout.dbu))
@@ -463,11 +502,45 @@ def draw_array(layout, top):
         for row in range(ROWS):
             y = row * UNIT_H
             c.via(3, x + 4.0, y + TRACK_Y["vdd"], columns=5, rows=6, pitch=0.48)
-            c.via(3, x + 4.0, y + TRACK_Y["vdd_low"], columns=5, rows=4, pitch=0.48)
+            c.via(3, x + 4.0, y + TRACK_Y["vdd_low"], columns=5, rows=via_rows(TRACK_W["vdd_low"], 4), pitch=0.48)
             c.via(3, x + 9.25, y + TRACK_Y["vss"], columns=3)
+            if 0 < row < ROWS - 1:
+                for name in SHIELDS:
+                    c.via(3, x + 9.25, y + TRACK_Y[name], columns=3, lower=(1.13, SIGNAL_W))
     c.label("metal4", "vdd", 4.0, 1.0)
     c.label("metal4", "vss", 9.25, 1.0)
     return placed
+
+
+def draw_strap_shields(layout, top):
+    """vss lines of metal4 on both sides of every output strap, tied to the shield tracks."""
+    c = Canvas(layout, top)
+    dbu = layout.dbu
+    metal4 = layout.layer(*LAYERS["metal4"])
+    bottom = TRACK_Y["vss"] - 0.375
+    upper = ARRAY_H - UNIT_H + 0.5
+    lines = [right_strap_x(name) - 0.5 for name in RIGHT_STRAPS] + [right_strap_x(RIGHT_STRAPS[-1]) + 0.5]
+    area = db.DBox(lines[0] - 1.0, bottom - 1.0, lines[-1] + 1.0, upper + 1.0).to_itype(dbu)
+    others = db.Region(top.begin_shapes_rec_touching(metal4, area)).merged()
+
+    # The feeds land on the straps with via4 pads wider than a strap, so each
+    # line is cut over the whole of its width where a pad comes too close.
+    ties = [row * UNIT_H + TRACK_Y[name] for row in range(1, ROWS - 1) for name in SHIELDS]
+    ties.append(TRACK_Y["vss"])
+    for x in lines:
+        line = db.Region(db.DBox(x - SIGNAL_W / 2, bottom, x + SIGNAL_W / 2, upper).to_itype(dbu))
+        cuts = db.Region()
+        for blocker in (others.sized(int(round(0.22 / dbu))) & line).each():
+            box = blocker.bbox()
+            cuts.insert(db.Box(line.bbox().left, box.bottom, line.bbox().right, box.top))
+        for piece in (line - cuts).each():
+            box = piece.bbox().to_dtype(dbu)
+            landed = [y for y in ties if box.bottom + 0.2 <= y <= box.top - 0.2]
+            if not landed:
+                continue
+            c.box("metal4", box.left, box.bottom, box.right, box.top)
+            for y in landed:
+                c.via(3, x, y, lower=(0.39, SIGNAL_W), upper=(SIGNAL_W, 0.39))
 
 
 # ----------------------------------------------------------------------------
@@ -679,6 +752,9 @@ def build():
     placed = draw_array(layout, top)
     draw_networks(layout, top)
 
+    # strap shields last, since they are cut around the feeds' via4 pads
+    draw_strap_shields(layout, top)
+
     # probe on the drain of the one-unit group
     x, y = placed["xhi0_0"]
     Canvas(layout, top).label("metal2", "xhi0_0_drain", x + 13.53, y + 7.0)
@@ -693,6 +769,7 @@ def main():
     options.write_context_info = False
     layout.write(output, options)
     report()
+    placement_report()
 
 
 if __name__ == "__main__":
