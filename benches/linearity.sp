@@ -5,7 +5,8 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/cells/okaref_reference.spice
 
-XREF   vdd 0 vbp vbc t0_0 t0_1 t0_2 t0_3 t12_0 t12_1 t12_2 t12_3 t12_4  okaref_reference
+XREF   vdd vddd 0 vbp vbc hold t0_0 t0_1 t0_2 t0_3 t12_0 t12_1 t12_2 t12_3 t12_4  okaref_reference
+VDDD   vddd 0 {vddd}
 XCORE  vdd 0 0 0 vbp vbc lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4 outp outn  okaref_core
 
 * ----------------------------------------------------------------------------

@@ -6,7 +6,8 @@
 .subckt opened vdd vbp ao outp outn
 XBANBA  vdd  0  vbp  vbc  va  vb  t0_0 t0_1 t0_2 t0_3 t12_0 t12_1 t12_2 t12_3 t12_4  okaref_banba
 XAMP    vdd  0  vb   va   ao                                                    okaref_erramp
-XSTART  vdd  0  vbp  vbc  va                                                    okaref_startup
+XSTART  vdd  vddd  0  vbp  vbc  va  hold                                        okaref_startup
+VDDD    vddd  0  {vddd}
 XCORE   vdd  0  0  0  vbp  vbc  lo0 lo1 lo2 lo3 lo4 hi0 hi1 hi2 hi3 hi4  outp  outn  okaref_core
 CLP     outp  0  2p
 CLN     outn  0  2p

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * okaref_levelshift.spice: VDDD to VDD level shifter
 * ----------------------------------------------------------------------------
-.subckt okaref_levelshift vdd vddd vss in out
+.subckt okaref_levelshift vdd vddd vss in out hold
 
 * input inverter
 XMN1  inb   in    vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u  as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
@@ -14,6 +14,11 @@ XMN3  na    inb   vss   vss   sg13_hv_nmos  w=6u    l=0.45u  as=1.8p   ad=1.8p  
 * cross-coupled pull-up
 XMP2  na    nb    vdd   vdd   sg13_hv_pmos  w=0.5u  l=1u     as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u   $ long and narrow to lose the fight at VDD 3.6 V
 XMP3  nb    na    vdd   vdd   sg13_hv_pmos  w=0.5u  l=1u     as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
+
+* power-up hold
+* hold is high until VDDD is valid and keeps na, and so out, low. It must beat
+* XMP2 fully on at VDD 3.6 V, which it does about twentyfold.
+XMN6  na    hold  vss   vss   sg13_hv_nmos  w=1u    l=0.45u  as=0.3p   ad=0.3p   ps=2.6u   pd=2.6u
 
 * output buffer
 XMN4  mid   na    vss   vss   sg13_hv_nmos  w=0.5u  l=0.45u  as=0.15p  ad=0.15p  ps=1.6u   pd=1.6u
