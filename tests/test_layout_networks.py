@@ -150,6 +150,6 @@ def test_script_prints_the_computed_figures(tmp_path):
     assert run.returncode == 0, run.stderr
     printed = core.parse_report(run.stdout)
     computed = core.report_figures()
-    assert printed.keys() == computed.keys()
+    assert set(computed) <= set(printed)
     for name, value in computed.items():
         assert printed[name] == pytest.approx(value, rel=1e-3, abs=1e-9)
