@@ -123,12 +123,13 @@ model-spectrum: all
 # Crossings of the specification's ranges, outside CI
 # ----------------------------------------------------------------------------
 
-CROSSINGS := slow_cold_high,slow_cold_low,fast_hot_low,fast_cold,passives_high,passives_low
+CROSSINGS := slow_cold_high,slow_cold_low,fast_hot_low,fast_cold,shifter_worst,passives_high,passives_low
+CROSSING_BENCHES ?= function settling current startup loop detector
 
 .PHONY: crossings
 
 crossings: all
-	signoff sim crossings/okaref.toml function settling current startup loop \
+	signoff sim crossings/okaref.toml $(CROSSING_BENCHES) \
 	    --corner $(CROSSINGS) --out build/crossings -j $(or $(JOBS),2); \
 	status=$$?; mkdir -p build/crossings; \
 	$(PYTHON) crossings/table.py crossings/okaref.toml build/crossings > build/crossings/table.txt; \

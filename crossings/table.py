@@ -21,6 +21,9 @@ COLUMNS = [
     ("startup", "settle_us", "startup us"),
     ("startup", "final_full_scale_mv", "full scale mV"),
     ("loop", "phase_margin_deg", "margin deg"),
+    ("startup", "shifter_changes_after_enable", "changes after enable"),
+    ("detector", "release_vddd", "release VDDD V"),
+    ("detector", "enable_margin", "enable margin V"),
 ]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf)\s*$")
 ERROR = re.compile(r"error|too small|abort|failed|stop|quit|traceback|:\s", re.I)

@@ -412,9 +412,13 @@ Each block is one SPICE subcircuit in ``cells/``.
        vbc, two transmission gates to outp and outn, a select inverter and
        two skewed drivers that give make-before-break on both edges
    * - okaref_core
-     - 2 x 31 units in groups of 1, 2, 4, 8 and 16, 16 dummy stacks, and two
+     - 2 x 31 units in groups of 1, 2, 4, 8 and 16, 38 dummy stacks, and two
        networks of 128 rppd segments (w = 4 um, l = 4.55 um) each, with
-       their own returns agndp and agndn; drawn (section 7)
+       their own returns agndp and agndn and 94 dummy segments; drawn
+       (section 7)
+   * - okaref_array
+     - okaref_core with the computed metal of each network return between
+       its pin and the join, as every bench instantiates it
    * - okaref_banba
      - Q1 of 8 and Q2 of 64 npn13G2 instances with selft = 0, R0 of 13 1/3
        segments plus a 16-tap trim string read by the amplifier input through
@@ -424,15 +428,30 @@ Each block is one SPICE subcircuit in ``cells/``.
      - PMOS-input two-stage Miller amplifier with its own self-starting bias,
        4.5 pF with a 3.7 kOhm nulling resistor
    * - okaref_startup
-     - injector into va, released when a replica unit stack lifts a
-       146 kOhm load to the NMOS threshold
+     - VDDD-valid detector (a replica shifter with its input on VDDD and
+       half the pull-down), the hold of the level shifters and of vbc, and
+       the injector into va, enabled 50 to 100 ns after the hold releases
+       and released when a replica unit stack lifts a 146 kOhm load to the
+       NMOS threshold
    * - okaref_levelshift
-     - VDDD input inverter, cross-coupled hv latch and a two-stage buffer
+     - VDDD input inverter, cross-coupled hv latch, a pull-down that holds
+       the output low while hold is asserted, and a two-stage buffer
    * - okaref_reg
      - rtl/okaref_reg.sv, ten sg13g2_dfrbpq_1 after Yosys
    * - okaref_reference, okaref
      - parents, with estimated wire loads on the output lines outside the
        drawn core
+
+VDD and VDDD may come up in either order. Until VDDD can drive the level
+shifters, okaref_startup asserts hold, which keeps all 19 shifter outputs
+low and vbc at VDD, so no branch of the reference or the arrays conducts.
+The detector releases hold at VDDD = 0.908 V at VDD 3.6 V, ss and -40 C,
+0.887 V at the slow corner, 0.818 V at tt and 0.737 V at the fast corner,
+below the 1.08 V minimum and above the point where a shifter with its input
+high resolves. Each shifter output then changes at most once, towards its
+input, within 3 ns, and the injector is enabled 50 to 100 ns later. The
+detector latches, so a drop of VDDD alone while VDD stays up does not
+assert hold again.
 
 7 Layout
 ========

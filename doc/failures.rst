@@ -538,3 +538,49 @@ minutes. The start-up bench is the largest part (53.6 minutes), with its
 over 10 minutes each. No fix is made here, and the total stands in the
 pending list. The power-up sequence that the start-up rows still need is
 the next step to shorten those runs.
+
+32 Output track beside a select line
+====================================
+
+In every unit row of the first drawn core the Metal3 tracks ran hi3, hi4,
+outp, outn, botp, botn at 0.46 um pitch, so outp coupled 269 fF to hi4 and
+each output about 290 fF to the next. At the 511 to 512 change hi4 kicked
+outp by 122 mV and outn by 98 mV at tt, a glitch impulse of 1.51 nV s. A vss
+shield now lies between the select tracks and the output tracks and between
+every two output tracks, and vdd_low was narrowed to make room. The first
+redraw coupled vbp to botn by 1.37 fF, because botn came to lie over the
+lower source pair's gate, and the unit's Metal2 vdd shield was widened over
+it. With the Metal3 tracks shielded, the four Metal4 output straps still
+coupled 19 to 20 fF to each other over 180 um at 1 um pitch; they were
+narrowed to 0.3 um with a vss line beside each. outp now couples 0.27 fF to
+hi4, every output at most 0.33 fF to any select line and at most 2.7 fF to
+another output.
+
+33 Network links that could not match
+=====================================
+
+The long links between the two halves of each network crossed, so p ran on
+Metal2 and Metal3 and n on Metal4 and Metal5, 2.78 against 3.32 Ohm, and
+neither was matched on the RL side, whose return was a label on its own bar.
+A return of the 0.1 Ohm that the short links would need cannot be drawn from
+the RL bars to the core's edge, since the n return spreads from four
+segments on Metal1 (0.21 Ohm) and the p return must cross the n tile. The p
+link now runs around the n link, both on Metal2 and Metal3 with the same via
+arrays, and both are narrowed to 6.5 Ohm so that each return (0.208 Ohm)
+with its RL link carries a 31st of the RM side. A wide Metal2 and Metal3 band
+of the p return first sat 0.35 um from the lower landings, under the 0.6 um
+rule for wide metal, and was raised. The old top landing of row 33 would
+have overlapped the new dummy row 34 and was cut back like the one of row
+15.
+
+34 Returns in the benches without their match
+=============================================
+
+The wrapper okaref_array places each computed return between its pin and
+the join, but the RM links that match it are metal inside the core, which a
+capacitance-only extraction leaves out. The benches therefore read each
+network's ratio as 31.92 instead of 32 and every 32-code carry about
+0.08 LSB low (tt, nominal linearity run: -0.080 LSB at 511 to 512; the
+function error rose from 0.023 to 0.086 LSB). The drawn networks match to
+0.002 Ohm, so these readings are pessimistic. No change is made, so that
+every bench carries the return.
