@@ -69,12 +69,16 @@ def main(argv):
     if not spec.is_dir():
         sys.exit(f"{spec}: no run folders")
 
-    header = ["crossing"] + [title for _, _, title in COLUMNS]
+    # benches left out of the run (CROSSING_BENCHES) get no column
+    columns = [column for column in COLUMNS if (spec / column[0]).is_dir()]
+    if not columns:
+        sys.exit(f"{spec}: no bench of the table was run")
+    header = ["crossing"] + [title for _, _, title in columns]
     rows = []
     notes = []
     for corner in corners:
         row = [corner]
-        for bench, figure, _ in COLUMNS:
+        for bench, figure, _ in columns:
             folder = run_folder(spec / bench, corner)
             if folder is None:
                 row.append("not run")

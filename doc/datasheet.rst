@@ -458,25 +458,70 @@ assert hold again.
 
 okaref_core is drawn by ``layout/okaref_core.py`` (``make layout``) from the
 kit's PCells. The 62 units sit in one 8 by 8 array with a ring of dummy
-units (source pair and cascode, every terminal on vdd). Every group of two
-or more units is point-symmetric about the array's centre, both groups of 16
-have the array's mean square distance along each axis, and the lower half's
-group of 8 is the transpose of the upper half's. The one-unit groups sit half
-a pitch either side of the centre. Each network is 34 rows of 10 rppd
-segments with a dummy segment at both ends of every row, the p and n
-networks swap sides between their upper and lower halves, and both RL groups
-lie in the middle row.
+units (source pair and cascode, every terminal on vdd), 38 dummy stacks in
+all. Every group of two or more units is point-symmetric about the array's
+centre, and the lower half's group of 8 is the transpose of the upper
+half's. The one-unit groups sit half a pitch either side of the centre. The
+layout script prints each group's mean square distance from the centre in
+unit pitches, given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Along x
+     - Along y
+   * - array
+     - 5.41
+     - 5.41
+   * - hi4, lo4 (16 units)
+     - 5.25
+     - 5.25
+   * - hi3 (8 units)
+     - 6.25
+     - 4.25
+   * - lo3 (8 units)
+     - 4.25
+     - 6.25
+   * - hi2 (4 units)
+     - 6.25
+     - 6.25
+   * - lo2 (4 units)
+     - 12.25
+     - 12.25
+
+Each network is 35 rows of 10 rppd segments. Columns 0 and 9 and rows 0,
+16 and 34 are dummies (94 segments, tied to vss or to their own return, and
+listed in the core netlist). The p and n networks swap sides between their
+upper and lower halves, and both RL groups lie in row 17, at the centroid of
+their RM.
 
 .. image:: layout.png
    :width: 60%
 
-The bias lines are shielded from every switching net. The bit lines and the
-output and network tracks run over the select logic, vbp and vbc run above
-them between supply tracks, and their straps run on Metal5 over a Metal4 vdd
-plane. In the extracted core vbp couples to switching nets by 1.0 fF and vbc
-by 14.1 fF, against 360 and 60 fF in the first drawing, whose code changes
-kicked both lines and moved the held codes by 0.48 LSB (Design failures,
-entry 22).
+Over every unit row the select tracks, the output and network tracks and
+the bias tracks run on Metal3. A vss shield lies between the select tracks
+and the output tracks and between every two of botp, outp, outn and botn, so
+both outputs have the same neighbours. The bias lines vbp and vbc run above
+them between supply tracks, and their straps run on Metal5 over a Metal4
+vdd plane. The output straps on Metal4 are 0.3 um wide with a vss line
+beside each. The coupling bench prints every coupling of an output to a
+select line and to the other outputs from the extracted netlist, given
+below from the CI run of section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling
+     - fF
+   * - outp to hi4
+     - 0.271
+   * - worst of outp, outn, botp, botn to any select line
+     - 0.333
+   * - worst between two of outp, outn, botp, botn
+     - 2.73
+   * - outp, outn to everything
+     - 713, 725
 
 The layout script computes the resistances below from the drawn squares and
 vias, with the kit's typical sheet and via resistances (Metal1 0.110, Metal2
@@ -486,29 +531,36 @@ to Metal5 0.088 Ohm per square, 9 Ohm a via), and prints them.
    :header-rows: 1
 
    * - Path
-     - Ohm
-   * - one RM group-to-group link
-     - 0.0076
-   * - RL link to agndp, to agndn
-     - 0.0076, 0.0076
-   * - return not matched by a link, p and n
-     - 0, 0
-   * - link between the two halves of network p, of network n
-     - 2.78, 3.32
-   * - array vdd track, vdd strap
-     - 2.35, 5.52
-   * - array vbp track, vbp strap
-     - 25.9, 26.7
+     - Network p (Ohm)
+     - Network n (Ohm)
+   * - RM links between groups, 29.5 links
+     - 0.2233
+     - 0.2233
+   * - link between the two halves
+     - 6.506
+     - 6.504
+   * - RL link
+     - 0.0114
+     - 0.0114
+   * - return from the RL bars to the agnd pin
+     - 0.2078
+     - 0.2082
+   * - remainder
+     - 0.0021
+     - 0.0025
 
-Each RL link is drawn exactly like one RM link, so the ratio of each network
-stays 32 whatever the metal. The link between the two halves adds to RM
-alone and raises every 32-code carry by r/RL, +0.036 LSB on outp and
-+0.042 LSB on outn, which a capacitance-only extraction does not show. The
-returns agndp and agndn are labelled on the contact bars of the return row
-and are joined at the VSS pin in okaref.spice. Any resistance between a
-return port and the join adds to that network's RL, and 2.8 Ohm costs 1 LSB
-at every carry, so each return must reach the join with at most 0.1 Ohm of
-its own metal (0.04 LSB). A shared resistance after the join moves both
+A resistance r in series with RM alone is matched when RL's own link and
+return sum to r/31, and the remainder (RL side minus RM side over 31) sets
+the error at every 32-code carry, 2.8 Ohm costing 1 LSB. Both links between
+the halves run on Metal2 and Metal3 with the same via arrays, narrowed so
+that each network's remainder is under 0.003 Ohm. agndp and agndn are pins
+at the core's right edge, and okaref_array places each return between its
+pin and the join with VSS, so every bench carries it. The RM links are metal
+inside the core, which the capacitance-only extraction leaves out, so the
+benches read each network's ratio as 31.92 and every 32-code carry about
+0.08 LSB low against the drawn networks (Design failures, entry 34). The
+wiring as a whole scales both networks by about +0.28 %, 1.4 mV of full
+scale that the trim takes up. A shared resistance after the join moves both
 outputs alike, since the two returns carry a constant 397 uA together.
 
 8 Trim

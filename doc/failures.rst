@@ -584,3 +584,47 @@ network's ratio as 31.92 instead of 32 and every 32-code carry about
 function error rose from 0.023 to 0.086 LSB). The drawn networks match to
 0.002 Ohm, so these readings are pessimistic. No change is made, so that
 every bench carries the return.
+
+35 Level shifters that flipped while the reference started
+==========================================================
+
+On the 100 us ramp at slow, the 12 shifters with a high input resolved at
+VDD = 1.98 V (VDDD about 0.71 V) and the other 7 at 2.10 V, while the
+reference was already starting, so the code and both trims changed at once
+and the runs stopped at Q1 (entries 24 and 26). A pull-down or a hold alone
+only moves those changes, since a shifter cannot read a high input before
+VDDD turns its input devices on. A VDDD-valid detector in okaref_startup (a
+replica shifter with its input on VDDD and half the pull-down, started in
+its not-valid state by two capacitors and a 0.3 uA leak) now holds every
+shifter output low and vbc at VDD, and enables the injector 50 to 100 ns
+after it releases them. The first enable delay of 0.3 us, with vbc left to
+the bias's 0.5 uA leak, started the reference 1.3 us later than before at
+slow, outside the start windows of the linearity, function, settling and
+current benches; a smaller delay capacitor and a pull-down on vbc while the
+injector runs put the knee back at 0.15 us. Backward Euler stays in the
+start-up bench: with gear of order 2 the slow 1 us and 100 us ramps still
+stopped at 0.30 and 22.7 us.
+
+36 Leakage read as shifter changes
+==================================
+
+On the 1 us ramp at slow the shifter outputs sit near VDD/2 by leakage up
+to about VDD = 0.95 V, so the first count of the start-up post took their
+crossings for changes. A line is now taken as low below VDD = 1.0 V, and a
+line that is already high there counts as a rising change, so a shifter
+that powers up high is still caught.
+
+37 Start-up bench runs of over three minutes
+============================================
+
+With the power-up sequence every start-up run went through, but each still
+took 3.2 to 3.4 CPU minutes for about 3,000 time points, and with the
+supply-order row the bench's 13 runs came to about 44 of the 180 CPU minutes
+of CI. Backward Euler's step control at the default trtol of 7 set the steps
+through the start. With trtol 50 the nine 1 us ramp runs at tt, slow and fast
+(with both supply orders) took 10.9 minutes together, 1.2 minutes a run, and
+the slow 100 us ramp 1.7 minutes, while settle_us moved by +2 to +3 % (slow
+1 us ramp 5.64 to 5.80 us, tt 6.51 to 6.69 us, fast 5.95 to 6.06 us, slow
+100 us ramp 3.26 to 3.34 us) and no count of shifter changes moved. The bench
+now runs with trtol 50. Gear of order 2 was tried first and stopped both slow
+ramps (entry 35).
