@@ -44,10 +44,9 @@ set num_threads=1
 * shifters change state, and the second-order gear steps with the Sparse
 * solver stopped there with a time step too small (Design failures, entries 9
 * and 14). Backward Euler (maxord=1), the KLU solver, 50 iterations a step and
-* a 1e-10 S gmin carry both ramps through at every corner. trtol 50 halves
-* the run time and lengthens settle_us by 2 to 3 % (Design failures,
-* entry 37).
-option klu maxord=1 itl4=50 gmin=1e-10 trtol=50
+* a 1e-10 S gmin carry both ramps through at every corner. A looser trtol
+* stopped slow mismatch samples at Q1 (Design failures, entry 37).
+option klu maxord=1 itl4=50 gmin=1e-10
 save v(outp) v(ramp) v(vdd) v(vddd) v(hold) v(xref.xstart.en)
 + v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(hi0) v(hi1) v(hi2) v(hi3) v(hi4)
 + v(t0_0) v(t0_1) v(t0_2) v(t0_3) v(t12_0) v(t12_1) v(t12_2) v(t12_3) v(t12_4)

@@ -35,7 +35,7 @@ XCE       late   vss    cap_cmim      w=6u    l=6u
 XME3      enb    late   vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  as=0.15p ad=0.15p ps=1.6u  pd=1.6u
 XME4      enb    late   vdd    vdd  sg13_hv_pmos  w=1u    l=0.45u  as=0.30p ad=0.30p ps=2.6u  pd=2.6u
 XME5      en     enb    vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  as=0.15p ad=0.15p ps=1.6u  pd=1.6u
-XME6      en     enb    vdd    vdd  sg13_hv_pmos  w=1u    l=0.45u  as=0.30p ad=0.30p ps=2.6u  pd=2.6u
+XME6      en     enb    vdd    vdd  sg13_hv_pmos  w=0.5u  l=10u    as=0.15p ad=0.15p ps=1.6u  pd=1.6u   $ slow rise, so vbc, the injector and the vbc pull-down do not all switch in one nanosecond
 
 * reference hold
 * vbc at VDD turns every cascode off, so no branch conducts whatever the

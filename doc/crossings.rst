@@ -10,8 +10,10 @@ each set to one temperature and supply. The crossings pull them apart where a
 block is most likely to stop working: the level shifters fight hardest at
 slow, cold and 3.6 V, the start-up release lies closest to the edge of the
 zero-current state at fast and cold, and the rppd networks and the npn pair
-set full scale against MOS devices of the other extreme. VDDD follows VDD, at 1.08 V with 3.0 V, 1.2 V with 3.3 V and 1.32 V
-with 3.6 V.
+set full scale against MOS devices of the other extreme. VDDD follows VDD,
+at 1.08 V with 3.0 V, 1.2 V with 3.3 V and 1.32 V with 3.6 V, except at
+shifter_worst, which pairs 1.08 V with 3.6 V at ss and -40 C, where the
+level shifters' pull-ups are strongest against their weakest pull-downs.
 
 The crossings are the corners of crossings/okaref.toml listed below.
 
@@ -48,6 +50,12 @@ The crossings are the corners of crossings/okaref.toml listed below.
      - bcs
      - -40 C
      - 3.6 V
+   * - shifter_worst
+     - ss
+     - wcs
+     - wcs
+     - -40 C
+     - 3.6 V
    * - passives_high
      - ff
      - wcs
@@ -65,10 +73,15 @@ The crossings are run outside CI, since no locked row names them, with
 
     make crossings
 
-which runs the project's function, settling, current, startup (1 us ramp)
-and loop benches once at each crossing, one ngspice thread a run and two runs
-at once (``JOBS=N`` sets another number), and writes the table of section 2
-to build/crossings/table.txt. The rows of crossings/okaref.toml hold each
+which runs the project's function, settling, current, startup (1 us ramp),
+loop and detector benches once at each crossing, one ngspice thread a run
+and two runs at once (``JOBS=N`` sets another number, and
+``CROSSING_BENCHES`` a subset of the benches), and writes the table of
+section 2 to build/crossings/table.txt. The detector bench holds VDD, ramps
+VDDD from 0 to 1.32 V in 100 us, and reads the VDDD at which okaref_startup
+releases the level shifters, the VDDD at which a held shifter with its input
+high changes and the VDDD of the injector's enable, and the highest output
+of a held shifter whose input is low. The rows of crossings/okaref.toml hold each
 figure to the specification's limit, so build/crossings/spec/table.md marks
 every miss.
 
@@ -81,90 +94,139 @@ over the last microsecond before the clock starts.
 2 Results
 =========
 
-The figures below are from one run of ``make crossings`` (``JOBS=5``) on the
-working tree of commit 5139a1d on 2026-12-24, with the drawn and extracted
-okaref_core and the other blocks as schematics. The limits are those of the
-specification: the function error at most 1 LSB, settling at most 80 ns, the
-start-up at most 50 us after a 1 us ramp and the loop phase margin at least
-60 degrees. The supply current is specified at tt alone (at most 1 mA) and
-is given here for reference.
+The function, start-up and detector benches were rerun for the power-up
+sequence, the shielded output tracks and the networks' returns, with the
+drawn and extracted okaref_core in the okaref_array wrapper and the other
+blocks as schematics. The function and detector figures are from ``make
+crossings CROSSING_BENCHES="function startup detector" JOBS=7`` on commit
+2dac5cc on 2026-12-24 (21 runs, 79.9 CPU minutes, 13.1 minutes on 7
+cores). The start-up figures are from ``signoff sim crossings/okaref.toml
+startup`` at the seven crossings on commit 43f65b2, which runs the start-up
+bench with trtol 50 (Design failures, entry 37), 8.7 CPU minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Function (LSB)
+     - Full scale (mV)
+     - Start-up (us)
+     - Changes after enable
+     - Release (V)
+     - Enable margin (mV)
+   * - slow_cold_high
+     - 0.0866
+     - 513.4
+     - 2.88
+     - 0
+     - 0.908
+     - 0.51
+   * - slow_cold_low
+     - 0.0876
+     - 513.4
+     - 5.80
+     - 0
+     - 0.887
+     - 0.66
+   * - fast_hot_low
+     - 0.0889
+     - 510.3
+     - 7.04
+     - 0
+     - 0.708
+     - 0.72
+   * - fast_cold
+     - 0.0892
+     - 510.0
+     - 2.82
+     - 0
+     - 0.779
+     - 0.38
+   * - shifter_worst
+     - 0.0881
+     - 513.5
+     - 5.42
+     - 0
+     - 0.908
+     - 0.51
+   * - passives_high
+     - 0.0855
+     - 508.1
+     - 5.78
+     - 0
+     - 0.751
+     - 0.63
+   * - passives_low
+     - 0.0902
+     - 517.6
+     - 5.90
+     - 0
+     - 0.882
+     - 0.62
+
+Full scale is the final value of the start-up run, and the function error
+includes the 0.08 LSB that the benches read at every 32-code carry from the
+returns without the RM links that match them (Design failures, entry 34).
+Every shifter changed once, towards its input, at every crossing. The
+release is the VDDD at which the detector frees the shifters with VDD held
+at the crossing's value, and the enable margin is the rise of VDDD between
+the change of a held shifter with its input high and the injector's enable,
+on a 100 us VDDD ramp. The detector bench sets VDDD itself, so
+slow_cold_high and shifter_worst give the same detector figures. A held
+shifter whose input is low stayed below 8 uV at every crossing.
+
+The settling, current and loop benches were not rerun. Their figures below
+are from the earlier run of ``make crossings`` (``JOBS=5``) on the working
+tree of commit 5139a1d, before the power-up sequence, the redrawn tracks
+and the returns, and shifter_worst has none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
      - Settling (ns)
      - IDD (mA)
-     - Start-up (us)
-     - Full scale (mV)
      - Phase margin (deg)
      - DC loop gain (dB)
    * - slow_cold_high
-     - 0.0158
      - 66.99
      - 0.558
-     - 4.50
-     - 513.4
      - 79.6
      - 101.0
    * - slow_cold_low
-     - 0.0159
      - 68.71
      - 0.541
-     - 5.77
-     - 513.4
      - 79.6
      - 97.7
    * - fast_hot_low
-     - 0.0090
      - 57.87
      - 0.655
-     - 6.91
-     - 510.2
      - 80.3
      - 84.4
    * - fast_cold
-     - 0.0086
      - 55.47
      - 0.662
-     - 2.30
-     - 509.9
      - 77.3
      - 99.6
    * - passives_high
-     - 0.0139
      - 67.57
      - 0.551
-     - 6.28
-     - 508.0
      - 80.5
      - 96.4
    * - passives_low
-     - 0.0087
      - 57.38
      - 0.663
-     - 5.73
-     - 517.5
      - 80.1
      - 91.9
-
-Full scale is the final value of the start-up run. Every figure meets its
-limit. In that run the function, settling and current benches at
-fast_hot_low stopped at Q1 with a time step too small 69.6 ns into the
-supply ramp, inside the loose first phase of the start, which then ended at
-100 ns. The careful phase now starts at 20 ns (Design failures, entry 23),
-and the three figures of fast_hot_low above are from a rerun of those
-benches with it (``signoff sim crossings/okaref.toml function settling
---corner fast_hot_low`` and the same for current). The other five crossings
-of these three benches were not rerun, so they ran with the careful phase
-from 100 ns. The 30 runs took 100.4 CPU minutes and the three reruns 14.7,
-the function runs 10.1 to 11.4 minutes each on a loaded machine.
 
 3 Findings
 ==========
 
-No block stopped working or missed a row at the crossings. The loop's DC
+No block stopped working or missed a row at the crossings. The detector
+releases the shifters at 0.708 to 0.908 V of VDDD, below the 1.08 V
+minimum, and at shifter_worst every shifter still changed once, towards its
+input, before the injector's enable. The start-up is slowest at
+fast_hot_low (7.04 us after a 1 us ramp). The loop's DC
 gain is lowest at fast_hot_low (84.4 dB) and its phase margin lowest at
 fast_cold (77.3 deg). Settling is slowest at slow_cold_low (68.7 ns, with the
 extracted core), 11 ns inside the limit. An earlier run with an output clamp

@@ -618,13 +618,23 @@ that powers up high is still caught.
 ============================================
 
 With the power-up sequence every start-up run went through, but each still
-took 3.2 to 3.4 CPU minutes for about 3,000 time points, and with the
-supply-order row the bench's 13 runs came to about 44 of the 180 CPU minutes
-of CI. Backward Euler's step control at the default trtol of 7 set the steps
-through the start. With trtol 50 the nine 1 us ramp runs at tt, slow and fast
-(with both supply orders) took 10.9 minutes together, 1.2 minutes a run, and
-the slow 100 us ramp 1.7 minutes, while settle_us moved by +2 to +3 % (slow
-1 us ramp 5.64 to 5.80 us, tt 6.51 to 6.69 us, fast 5.95 to 6.06 us, slow
-100 us ramp 3.26 to 3.34 us) and no count of shifter changes moved. The bench
-now runs with trtol 50. Gear of order 2 was tried first and stopped both slow
-ramps (entry 35).
+took 3.0 to 3.4 CPU minutes for about 3,000 time points. With trtol 50 in
+place of the default 7, the nine 1 us ramp runs at tt, slow and fast (with
+both supply orders) took 1.2 minutes a run and settle_us moved by +2 to +3 %,
+but in the CI run of commit 43f65b2 slow mismatch samples 2 and 3 of the
+100 us ramp stopped at Q1 at 78.8 us, where the bench's own options carry
+them through (3.0 minutes each). The bench keeps the default trtol. Gear of
+order 2 was tried first and stopped both slow ramps (entry 35).
+
+38 Start of the reference after the enable
+==========================================
+
+In the same CI run 8 of the 90 linearity samples stopped at Q1. Seven
+stopped 0.37 to 1.9 us into the run, after the careful window of the start
+had closed at 0.35 us, because the reference now starts when the injector
+is enabled, later than before in some samples. The window now runs to 3 us,
+which took the seven through at 0.39 to 0.49 CPU minutes a run. Fast sample
+17 stopped at 54 ns, inside the window, on the edge of the enable: en rose
+within about a nanosecond, which released vbc, turned on the injector and
+its vbc pull-down all at once while Q1 sat at 0.1 V. The pull-up of the en
+inverter is now a slow 0.5/10 um device, and that sample runs through.

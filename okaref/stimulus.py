@@ -131,7 +131,9 @@ def sources(codes, hold=1, trtol=7):
 
 
 LINEARITY_RAMP_S = 10e-9
-LINEARITY_KNEE_S = (20e-9, 0.35e-6)
+# The power-up hold starts the reference once the injector is enabled, up to
+# 1.9 us into the run in some slow samples, so the careful window runs to 3 us.
+LINEARITY_KNEE_S = (20e-9, 3e-6)
 LINEARITY_PACED_S = 11.5e-6
 LINEARITY_START_S = 12e-6
 LINEARITY_HOLD_S = 250e-9

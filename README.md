@@ -87,10 +87,10 @@ currents). The layout script needs KLayout's Python module, found through
 | `make logic`          | runs the register's bench around the model and its reset test |
 | `make flow`           | places and routes the register with the stock OpenROAD flow and times it at slow and fast |
 | `make plots RUN=DIR`  | draws the datasheet's plots from a sign-off run folder |
-| `make layout`         | draws okaref_core into `build/gds/okaref_core.gds` and prints its link and line resistances |
+| `make layout`         | draws okaref_core into `build/gds/okaref_core.gds` and prints its links, returns, remainders, line resistances and the groups' mean square distances |
 | `make layoutplot`     | draws `doc/layout.png` from the GDS |
 | `make test`           | runs pytest and the sign-off, then prints the pending list |
-| `make crossings`      | runs the shortest bench of each block at the crossings of `crossings/okaref.toml` (outside CI) |
+| `make crossings`      | runs the shortest bench of each block and the VDDD-valid detector at the crossings of `crossings/okaref.toml` (outside CI; `CROSSING_BENCHES` picks benches) |
 | `make linearity-ends` | runs the linearity bench at both ends of both trims, 10 samples at tt (outside CI) |
 | `make model-linearity` | runs all 1024 codes through the model on 30 samples at each corner (outside CI) |
 | `make model-spectrum` | runs an 8192-point sine through the model on 10 samples at tt (outside CI) |
