@@ -638,3 +638,42 @@ which took the seven through at 0.39 to 0.49 CPU minutes a run. Fast sample
 within about a nanosecond, which released vbc, turned on the injector and
 its vbc pull-down all at once while Q1 sat at 0.1 V. The pull-up of the en
 inverter is now a slow 0.5/10 um device, and that sample runs through.
+
+39 Glitch at the major carry after the shields
+==============================================
+
+With the output tracks shielded the glitch impulse at the 511 to 512 change
+fell from 1,513 to about 300 pV s at tt, and the CI run of commit 86ee72a reads
+267.4 to 353.9 pV s over the three corners, against the 50 pV s of the
+glitch_impulse stretch row. Both outputs now rise together by about 70 mV
+at that change, so the kick is common to both and no longer comes from one
+select track. At the major carry 62 units switch at once, and each unit's
+drivers raise the gate that turns on before the other one falls
+(make-before-break), so the gate charge coupled through the switches'
+overlap capacitance into outp and outn does not cancel in the first
+nanoseconds. This cause is read from the waveforms and the unit's drivers
+and has not been confirmed by a run that changes them. No fix is made here:
+matched driver edges or dummy switches would change the unit cell and its
+drawing. The row stays printed as missed.
+
+40 Relaxation of the start-up injector
+======================================
+
+In the CI run of commit 86ee72a, 6 of the 90 linearity samples (tt samples
+1, 4, 12 and 19, slow samples 3 and 17) stopped at Q1 1.29 to 1.86 us into
+the run, inside the careful window. A trace of tt sample 1 shows the
+injector cycling. Once the replica current lifts the release detector, the
+injector and its vbc pull-down turn off together (0.39 us), vbc rises from
+0.15 V towards 0.6 V, the replica current falls, the detector falls, and the
+injector and the pull-down turn on again (0.83 us). The run stopped at the
+second release (1.54 us). The vbc pull-down that entry 35 added made the
+release part of a loop. A latch that holds the injector off once it has
+released after the enable (two NMOS devices from the detector node to
+ground, gated by the injector gate and by en) carried all six samples
+through, but left tt sample 1 with a complement spread of 0.88 LSB and slow
+sample 3 with a code that moved by 0.08 LSB at the end of its hold, so full
+scale was still moving at 12 us. It was not kept. The fix still to be made
+is a vbc pull-down that cannot re-arm the release, for example one driven
+from the enable edge alone, or none with a start window that allows for the
+slower start. dnl and inl stand in the pending list with the 84 samples
+that ran.
