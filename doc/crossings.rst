@@ -97,12 +97,14 @@ over the last microsecond before the clock starts.
 The function, start-up and detector benches were rerun for the power-up
 sequence, the shielded output tracks and the networks' returns, with the
 drawn and extracted okaref_core in the okaref_array wrapper and the other
-blocks as schematics. The function and detector figures are from ``make
-crossings CROSSING_BENCHES="function startup detector" JOBS=7`` on commit
-2dac5cc on 2026-12-24 (21 runs, 79.9 CPU minutes, 13.1 minutes on 7
-cores). The start-up figures are from ``signoff sim crossings/okaref.toml
-startup`` at the seven crossings on commit 43f65b2, which runs the start-up
-bench with trtol 50 (Design failures, entry 37), 8.7 CPU minutes.
+blocks as schematics. The function figures are from ``make crossings
+CROSSING_BENCHES="function startup detector" JOBS=7`` on commit 2dac5cc on
+2026-12-24 (79.9 CPU minutes with its start-up and detector runs), before
+the enable edge of okaref_startup was slowed (Design failures, entry 38).
+The start-up and detector figures are from ``signoff sim
+crossings/okaref.toml startup detector`` at the seven crossings on commit
+878905c, the circuit of the CI run (22.5 CPU minutes, 3.5 minutes on 7
+cores).
 
 .. list-table::
    :header-rows: 1
@@ -117,52 +119,52 @@ bench with trtol 50 (Design failures, entry 37), 8.7 CPU minutes.
    * - slow_cold_high
      - 0.0866
      - 513.4
-     - 2.88
+     - 2.30
      - 0
      - 0.908
-     - 0.51
+     - 0.59
    * - slow_cold_low
      - 0.0876
      - 513.4
-     - 5.80
+     - 5.63
      - 0
      - 0.887
-     - 0.66
+     - 0.76
    * - fast_hot_low
      - 0.0889
      - 510.3
-     - 7.04
+     - 6.87
      - 0
      - 0.708
-     - 0.72
+     - 0.84
    * - fast_cold
      - 0.0892
      - 510.0
-     - 2.82
+     - 2.55
      - 0
      - 0.779
-     - 0.38
+     - 0.45
    * - shifter_worst
      - 0.0881
      - 513.5
-     - 5.42
+     - 5.39
      - 0
      - 0.908
-     - 0.51
+     - 0.59
    * - passives_high
      - 0.0855
      - 508.1
-     - 5.78
+     - 5.79
      - 0
      - 0.751
-     - 0.63
+     - 0.72
    * - passives_low
      - 0.0902
      - 517.6
-     - 5.90
+     - 5.72
      - 0
      - 0.882
-     - 0.62
+     - 0.73
 
 Full scale is the final value of the start-up run, and the function error
 includes the 0.08 LSB that the benches read at every 32-code carry from the
@@ -226,7 +228,7 @@ No block stopped working or missed a row at the crossings. The detector
 releases the shifters at 0.708 to 0.908 V of VDDD, below the 1.08 V
 minimum, and at shifter_worst every shifter still changed once, towards its
 input, before the injector's enable. The start-up is slowest at
-fast_hot_low (7.04 us after a 1 us ramp). The loop's DC
+fast_hot_low (6.87 us after a 1 us ramp). The loop's DC
 gain is lowest at fast_hot_low (84.4 dB) and its phase margin lowest at
 fast_cold (77.3 deg). Settling is slowest at slow_cold_low (68.7 ns, with the
 extracted core), 11 ns inside the limit. An earlier run with an output clamp

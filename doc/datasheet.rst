@@ -129,19 +129,20 @@ lower end of the npn13G2 card's range, whose forward Gummel data start at
 4 Results
 =========
 
-The figures below are from the CI run of commit 09605f4 on 2026-12-24
+The figures below are from the CI run of commit 878905c on 2026-12-24
 (``.ci/run`` on a clean clone, ``signoff run signoff/okaref.toml``, verdict
 SIGNOFF OPEN), as printed by ``python3 scripts/results.py --summary
 build/signoff/okaref``. Minimum and maximum are taken over every corner and
 mismatch sample of the row, and the typical value is the tt run or the
 median over the tt samples. The source is the model for the model's rows,
 the extracted okaref_core for the array's rows, and otherwise the
-transistor benches, in which okaref_core is extracted (section 7) and the
-other blocks are schematics with junction areas and estimated wire loads.
-Two of the six start-up runs (the 100 us ramps at tt and slow) and three of
-the five start-up mismatch samples stop in the simulator, so startup and
-startup_mismatch stand in the pending list with what they measured (Design
-failures, entries 24, 26 and 27). Every other binding row is met.
+transistor benches, in which okaref_core is extracted (section 7) in its
+okaref_array wrapper and the other blocks are schematics with junction
+areas and estimated wire loads. Six of the 90 linearity samples stop in the
+simulator where the start-up injector cycles (Design failures, entry 40),
+so dnl and inl stand in the pending list with the 84 samples that ran. The
+stretch rows dnl_stretch (0.548 LSB at worst) and glitch_impulse (267 to
+354 pV s) are missed and printed. Every other row is met.
 
 .. list-table::
    :header-rows: 1
@@ -157,135 +158,135 @@ failures, entries 24, 26 and 27). Every other binding row is met.
      - Status
    * - function_typical
      - ≤ 1
-     - 0.0234
-     - 0.0234
-     - 0.0234
+     - 0.0859
+     - 0.0859
+     - 0.0859
      - LSB
      - 1
-     - transistors
+     - transistors, schematic blocks with the extracted core
      - met
    * - function
      - ≤ 1
-     - 0.019
-     - 0.0234
-     - 0.024
+     - 0.0859
+     - 0.0859
+     - 0.0885
      - LSB
      - 3
-     - transistors
+     - transistors, schematic blocks with the extracted core
      - met
    * - full_scale
      - ≥ -2, ≤ 2
-     - -1.109
-     - -0.2695
-     - 1.01
+     - -1.034
+     - -0.1139
+     - 1.149
      - mV
      - 30
-     - transistors
+     - transistors, schematic blocks with the extracted core
      - met
    * - full_scale_untrimmed
      - reported
-     - -6.33
-     - -0.374
-     - 8.893
+     - -6.327
+     - -0.02345
+     - 9.204
      - mV
      - 30
-     - transistors
+     - transistors, schematic blocks with the extracted core
      - printed
    * - drift
      - ≤ 80
-     - 6.432
-     - 13.01
-     - 23.82
+     - 6.229
+     - 13.05
+     - 24.14
      - ppm/C
      - 30
-     - transistors
+     - transistors, schematic blocks with the extracted core
      - met
    * - supply_sensitivity
      - ≤ 1
      - 0.0055
-     - 0.01955
-     - 0.0279
+     - 0.0197
+     - 0.0283
      - mV
      - 30
-     - transistors
+     - transistors, schematic blocks with the extracted core
      - met
    * - supply_current
      - ≤ 1
-     - 0.6009
-     - 0.6009
-     - 0.6009
+     - 0.6052
+     - 0.6052
+     - 0.6052
      - mA
      - 1
-     - transistors
+     - transistors, schematic blocks with the extracted core
      - met
    * - dnl
      - ≤ 1
-     - 0.0509
-     - 0.2361
-     - 0.4909
+     - 0.09399
+     - 0.1936
+     - 0.5485
      - LSB
-     - 90
+     - 84 of 90
      - extracted array
-     - met
+     - listed, 84 of 90 runs
    * - inl
      - ≤ 3
-     - 0.03527
-     - 0.1488
-     - 0.2881
+     - 0.07825
+     - 0.1511
+     - 0.3252
      - LSB
-     - 90
+     - 84 of 90
      - extracted array
-     - met
+     - listed, 84 of 90 runs
    * - dnl_stretch
      - ≤ 0.5 (stretch)
-     - 0.0509
-     - 0.2361
-     - 0.4909
+     - 0.09399
+     - 0.1936
+     - 0.5485
      - LSB
-     - 90
+     - 84 of 90
      - extracted array
      - printed
    * - settling
      - ≤ 80
-     - 56.8
-     - 63.06
-     - 68.71
+     - 54.77
+     - 60.31
+     - 66.16
      - ns
      - 3
      - extracted array
      - met
    * - loop_phase_margin
      - ≥ 60
-     - 79.64
+     - 79.63
      - 80.27
      - 80.27
      - deg
      - 3
-     - transistors
+     - transistors, schematic blocks with the extracted core
      - met
    * - startup
      - ≤ 50
      - 3.233
-     - 6.314
-     - 6.337
+     - 6.511
+     - 6.511
      - us
-     - 4 of 6
-     - transistors
-     - open, listed
+     - 8
+     - transistors, schematic blocks with the extracted core
+     - met
    * - model_full_scale
      - ≤ 1
-     - 0.000831
-     - 0.000831
-     - 0.00689
+     - 0.0007957
+     - 0.0007957
+     - 0.006862
      - mV
      - 3
-     - model against transistors
+     - model
      - met
    * - sfdr
      - ≥ 60 (stretch)
-     - 72.34
-     - 76.63
-     - 76.94
+     - 74.27
+     - 76.6
+     - 76.88
      - dBc
      - 10
      - model
@@ -337,13 +338,76 @@ failures, entries 24, 26 and 27). Every other binding row is met.
      - met
    * - startup_mismatch
      - ≤ 50
-     - 3.145
+     - 3.178
      -
-     - 3.327
+     - 3.314
      - us
-     - 2 of 5
-     - transistors
-     - open, listed
+     - 5
+     - transistors, schematic blocks with the extracted core
+     - met
+   * - output_select_coupling
+     - ≤ 1
+     - 0.333
+     - 0.333
+     - 0.333
+     - fF
+     - 3
+     - extracted array
+     - met
+   * - output_coupling
+     - ≤ 5
+     - 2.729
+     - 2.729
+     - 2.729
+     - fF
+     - 3
+     - extracted array
+     - met
+   * - startup_changes_after_enable
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     -
+     - 8
+     - transistors, schematic blocks with the extracted core
+     - met
+   * - startup_changes_max
+     - ≤ 1
+     - 1
+     - 1
+     - 1
+     -
+     - 8
+     - transistors, schematic blocks with the extracted core
+     - met
+   * - startup_changes_wrong_way
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     -
+     - 8
+     - transistors, schematic blocks with the extracted core
+     - met
+   * - startup_supply_order
+     - ≤ 50
+     - 4.283
+     -
+     - 5.767
+     - us
+     - 3
+     - transistors, schematic blocks with the extracted core
+     - met
+   * - startup_supply_order_changes
+     - ≤ 0
+     - 0
+     -
+     - 0
+     -
+     - 3
+     - transistors, schematic blocks with the extracted core
+     - met
    * - trim_ends
      - ≤ 0.3
      - 0.0161
@@ -351,8 +415,17 @@ failures, entries 24, 26 and 27). Every other binding row is met.
      - 0.0161
      - mV
      - 1
-     - transistors
+     - transistors, schematic blocks with the extracted core
      - met
+   * - glitch_impulse
+     - ≤ 50 (stretch)
+     - 267.4
+     - 304.9
+     - 353.9
+     - pV s
+     - 3
+     - transistors, schematic blocks with the extracted core
+     - printed
 
 5 Curves
 ========
@@ -361,39 +434,67 @@ The plots are drawn by ``make plots`` from the same CI run, each from its
 tt run or its first tt sample.
 
 The function bench runs the whole macro with its register at 10 MS/s. Its
-worst settled error is 0.0234, 0.0240 and 0.0190 LSB at tt, slow and fast,
-full scale spans 512.16, 513.28 and 510.19 mV, and the drain of the one-unit
-group moves by 97.2, 88.5 and 106.0 mV at the 511 to 512 step. The bench
-reads each code with a step control ten times looser than its start-up,
-which moved the worst code by 0.023 LSB at tt (Design failures, entry 27).
+worst settled error is 0.0859, 0.0876 and 0.0885 LSB at tt, slow and fast,
+full scale spans 512.24, 513.36 and 510.28 mV, and the drain of the one-unit
+group moves by 59.0, 64.6 and 61.4 mV at the 511 to 512 step. Most of the
+error is the 0.08 LSB that the benches read at every 32-code carry from the
+returns without the RM links that match them (section 7). The bench reads
+each code with a step control ten times looser than its start-up, which
+moved the worst code by 0.023 LSB at tt (Design failures, entry 27).
 
 .. image:: transfer.png
 
-DNL and INL of tt mismatch sample 1, computed from its measured bit weights
-on the extracted core at the middle trim codes. The 511 to 512 carry sets
-the DNL.
+DNL and INL of tt mismatch sample 2, computed from its measured bit weights
+on the extracted core at the middle trim codes (sample 1 stops in the
+simulator, Design failures, entry 40). The 511 to 512 carry sets the DNL,
+-0.217 LSB, and INL reaches 0.159 LSB.
 
 .. image:: linearity.png
 
 Full scale of tt mismatch sample 1 after trim (codes 7 and 16), from -40 to
-85 C at 3.0 and 3.6 V. Its box drift is 13.5 and 13.6 ppm/C and its
-full-scale error at 27 C is +0.35 mV.
+85 C at 3.0 and 3.6 V. Its box drift is 13.6 and 13.7 ppm/C and its
+full-scale error at 27 C is +0.34 mV.
 
 .. image:: drift.png
 
 The code 0 to 1023 step into 2 pF at tt on the extracted core. outp settles
-to 0.25 mV in 61.0 ns and outn in 61.0 ns. The slowest of the four steps is
-outn from 1023 to 0, 63.1 ns.
+to 0.25 mV in 60.1 ns and outn in 57.3 ns. The slowest of the four steps is
+outn from 1023 to 0, 60.3 ns. At the major carry both outputs are kicked
+upwards together, and the table below gives each output's peak error and
+glitch impulse (the area of the absolute error over the 100 ns code period)
+at tt. The worst impulse is 304.9, 353.9 and 267.4 pV s at tt, slow and
+fast, against the 50 pV s (one LSB held for a sample period) of the
+glitch_impulse stretch row (Design failures, entry 39).
 
 .. image:: step.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - outp peak (mV)
+     - outp impulse (pV s)
+     - outn peak (mV)
+     - outn impulse (pV s)
+   * - 511 to 512
+     - 76.3
+     - 304.9
+     - 70.7
+     - 289.0
+   * - 512 to 511
+     - 24.5
+     - 86.9
+     - 9.2
+     - 87.7
 
 The reference loop has a 94.5 dB loop gain at DC and crosses over at
 158 kHz at tt with 80.3 degrees of margin, both arrays on vbp.
 
 .. image:: loop.png
 
-At tt, full scale settles to within 0.5 mV 6.31 us after the end of a 1 us
-supply ramp.
+At tt, full scale settles to within 0.5 mV 6.51 us after the end of a 1 us
+supply ramp. The injector is enabled 0.75 us into the run, once VDDD is
+valid, and every level shifter changes once before it.
 
 .. image:: startup.png
 
@@ -764,9 +865,10 @@ ideal quantised sine. The spectrum below is that of sample 1.
 .. image:: spectrum.png
 
 The model carries no glitch. Its outputs move with the smooth switch and
-the RC of Rout and the load, while the transistor core kicks both outputs at
-the major carry through its wiring (the settling bench's figures are on the
-extracted core). Its SFDR is a static figure of the unit errors.
+the RC of Rout and the load, while the transistor circuit kicks both outputs
+at the major carry by up to 354 pV s (section 5), which a 1.01 MHz sine at
+10 MS/s crosses twice a period. Its SFDR is a static figure of the unit
+errors.
 
 Two records outside CI use the model on the mismatch samples. ``make
 model-linearity`` runs all 1024 codes through the model fitted to each of
@@ -855,22 +957,20 @@ extracted okaref_core in every transistor bench, and ``signoff run
 signoff/okaref_core.toml`` runs the core's DRC, LVS, extraction, its group
 currents at tt, slow and fast and its layout fault.
 
-The CPU minutes below are from the CI run of commit 09605f4, as printed
+The CPU minutes below are from the CI run of commit 878905c, as printed
 by ``python3 scripts/cputime.py`` on the run's spec and fault folders. Each
 ngspice run is one thread, and the run had the 8 cores to itself. The whole
-``.ci/run`` took 37.9 minutes, and its user and system time, taken by
-``/usr/bin/time`` over every process that it started, was 187.9 minutes.
-The benches took 164.5 CPU minutes, the faults 15.2 and the core's checks
-7.0, 186.7 in all, against the 180 that CI allows, and the longest run took
-10.8 minutes (start-up mismatch sample 4 at slow) against 12. The total is
-missed and stands in the pending list. The benches that the CI run of
-commit 80bff81 also ran took 106.7 CPU minutes there and 153.1 here, each
-1.3 to 1.5 times as long on the same code, so the host's speed accounts for
-most of the rise. The model, logic and flow benches and their faults add
-18.4 of the 186.7 minutes. On a 2-core machine of this speed the run would
-take about 186.7 / 2 + 10.8, near 104 minutes, within CI's 120. A run of
-commit 7d2b442 an hour earlier, on the same benches, took 217.5 CPU minutes
-with a longest run of 13.2 minutes.
+``.ci/run`` took 32.0 minutes, and its user and system time, taken by
+``/usr/bin/time`` over every process that it started, was 189.1 minutes.
+The benches took 168.0 CPU minutes, the faults 13.7 and the core's checks
+6.1, 187.8 in all, against the 180 that CI allows, and the longest run took
+8.7 minutes (function at fast) against 12. The total is missed and stands
+in the pending list. Against the run of commit 09605f4 the start-up bench
+fell from 53.6 to 45.8 minutes, since no run stops in the simulator, while
+the settling bench's major-carry steps (11.4 against 7.1), the linearity
+start kept careful to 3 us (45.1 against 39.7) and the supply-order runs
+added to it. On a 2-core machine of this speed the run would take about
+187.8 / 2 + 8.7, near 103 minutes, within CI's 120.
 
 .. list-table::
    :header-rows: 1
@@ -885,53 +985,61 @@ with a longest run of 13.2 minutes.
        and full-scale steps at 10 MS/s; KLU solver, trtol 70 once the clock
        runs
      - 3
-     - 25.2
-     - 8.64 / 9.47
+     - 23.3
+     - 7.92 / 8.66
    * - trim
      - start-up, then one ngspice process for the six readings at 27 and
        85 C, the procedure's codes, the VDD sweep, one drift sweep a supply
        and the repeated first reading, 10 samples a corner, without the
        core's wiring capacitors
      - 30
-     - 22.9
-     - 0.74 / 1.40
+     - 24.2
+     - 0.74 / 1.47
    * - trim_ends
      - start-up, readings and the four end pairs at 27 and 85 C, tt
      - 1
-     - 0.8
-     - 0.79
+     - 0.7
+     - 0.73
    * - linearity
-     - start-up from a 10 ns supply ramp to 12 us, then 17 codes held 250 ns
-       each under a 25 ns step limit, 30 samples a corner
+     - start-up from a 10 ns supply ramp to 12 us, careful to 3 us, then 17
+       codes held 250 ns each under a 25 ns step limit, 30 samples a corner
+       (6 stop)
      - 90
-     - 39.7
-     - 0.43 / 0.58
+     - 45.1
+     - 0.48 / 0.73
    * - settling
-     - supply-ramp start, code 0 to 1023 and back, 400 ns a step
+     - supply-ramp start, code 0 to 1023 and back, then 511 to 512 and
+       back, 400 ns a step
      - 3
-     - 7.1
-     - 2.39 / 2.41
+     - 11.4
+     - 3.81 / 3.92
    * - current
      - supply-ramp start, supply current over full-scale steps at 10 MS/s
      - 1
      - 2.5
-     - 2.50
+     - 2.46
    * - loop
      - AC loop gain by double injection, KLU solver
      - 3
-     - 1.3
-     - 0.43 / 0.43
+     - 1.4
+     - 0.37 / 0.61
    * - startup
-     - 1 and 100 us supply ramps, and 5 samples at slow
-     - 11
-     - 53.6
-     - 3.23 / 10.83
+     - 1 and 100 us supply ramps at every corner, 5 samples at slow, and
+       VDDD 50 us before and after VDD at slow
+     - 13
+     - 45.8
+     - 3.56 / 4.11
    * - model
      - block runs, fit, model at the corner and the whole macro at tt, slow
        and fast; block runs and the model's sine on 10 samples at tt
      - 13
-     - 10.5
-     - 0.45 / 2.09
+     - 12.9
+     - 0.51 / 2.48
+   * - coupling
+     - reads the extracted core's capacitors, at each corner
+     - 3
+     - 0.0
+     - 0.00
    * - logic
      - register in Icarus through d_cosim around the model, and the reset
        test
@@ -941,33 +1049,33 @@ with a longest run of 13.2 minutes.
    * - flow
      - stock OpenROAD flow on one core and timing at slow and fast
      - 1
-     - 0.9
-     - 0.91
+     - 0.8
+     - 0.80
    * - fault swapped_msb_lines
      - function at tt on the patched copy
      - 1
-     - 8.3
-     - 8.30
+     - 7.4
+     - 7.40
    * - fault swapped_trim_r0_bits
      - model at tt, slow and fast on the patched copy
      - 3
-     - 6.9
-     - 2.30 / 2.33
+     - 6.3
+     - 2.09 / 2.28
    * - fault reset_bit_high
      - logic on the patched copy
      - 1
-     - 0.1
-     - 0.06
+     - 0.0
+     - 0.04
    * - okaref_core checks
-     - DRC, LVS and extraction (28 s), core_groups at tt, slow and fast,
-       and the LVS of the unit_select_neighbour fault (7 s)
+     - DRC, LVS and extraction (26 s), core_groups at tt, slow and fast,
+       and the LVS of the unit_select_neighbour fault (6 s)
      - 3
-     - 7.0
-     - 2.12 / 2.20
+     - 6.1
+     - 1.87 / 1.89
 
 All three faults of okaref.toml were caught in the same run
-(swapped_msb_lines by function_typical, swapped_trim_r0_bits by
-model_full_scale, reset_bit_high by logic_bench). The core's row
-group_error reads 0.0004, 0.0001 and 0.0015 % at tt, slow and fast (at
-most 1 %), its drawn area is 50,220 um2, and the layout fault is caught by
-LVS, all in the same CI run of commit 09605f4.
+(swapped_msb_lines by function_typical at 256.0 LSB, swapped_trim_r0_bits
+by model_full_scale at 31.1 to 48.7 mV, reset_bit_high by logic_bench with
+51 failures). The core's row group_error reads 0.0004, 0.0001 and 0.0015 %
+at tt, slow and fast (at most 1 %), its drawn area is 51,349 um2, and the
+layout fault is caught by LVS, all in the same CI run of commit 878905c.

@@ -9,6 +9,8 @@ The architecture was reviewed by reading, before any circuit was drawn, against
 the specification and its locked limits. Each finding below was worked as a
 concrete case at the worst corner. The plan was changed where the case held,
 and no limit was eased. A second review of the plan added cases S1 and S2.
+Later reviews of the first landing, the layout plan and the drawn core
+follow in sections 3 to 5.
 
 2 Findings
 ==========
@@ -266,7 +268,9 @@ following table lists each failing case in the same form.
        the model, logic and flow benches and their faults (21.6 minutes)
        the CI run of 09605f4 took 186.7 minutes, its longest run 10.8, on a
        host on which every bench ran 1.3 to 1.5 times as long, so the limit
-       stands in the pending list again.
+       stands in the pending list again. With the power-up sequence, the
+       supply-order runs and the major-carry steps the CI run of 878905c
+       took 187.8 minutes, its longest run 8.7.
      - scripts/cputime.py on the CI run, in the datasheet
    * - P5
      - A layout fault in okaref.toml cannot be caught, since that
@@ -276,3 +280,108 @@ following table lists each failing case in the same form.
        the hi4 line) is declared in okaref_core.toml with fails = "lvs".
      - the fault run of okaref_core.toml
 
+5 Review of the drawn core and the start-up
+===========================================
+
+The drawn core, its extracted netlist and the start-up runs were read after
+okaref_core landed (D1 to D6), and the repair plan was read before it was
+handed out (Q1 to Q3). The following table lists each failing case in the
+same form. Figures named CI are from the CI run of commit 878905c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - outp ran beside the hi4 select track in every unit row (269 fF)
+       and each output beside the next (about 290 fF), so the 511 to 512
+       change kicked outp by 122 mV at tt.
+     - serious
+     - A vss shield between the select and output tracks and between every
+       two output tracks, and shielded Metal4 output straps. outp couples
+       0.27 fF to hi4, every output at most 0.33 fF to a select line and
+       at most 2.7 fF to another output. The glitch at the major carry
+       fell from 1,513 to 304.9 pV s at tt, and stays over the 50 pV s of
+       the glitch_impulse stretch row at every corner (267.4 to
+       353.9 pV s, Design failures, entry 39).
+     - the coupling bench with the rows output_select_coupling and
+       output_coupling; glitch_impulse and the settling bench's 511 to 512
+       steps at every corner (CI)
+   * - D2
+     - The computed wire resistances reached no bench, the return check
+       was 0 Ohm by construction, and the long links (2.78 and 3.32 Ohm)
+       added to RM alone.
+     - serious
+     - Both returns are drawn to their own pins at the core's edge and
+       computed along the drawn metal (0.208 Ohm). The long links were
+       narrowed to 6.5 Ohm so that RL's link and return carry a 31st of
+       the RM side, leaving 0.002 Ohm. okaref_array places each return in
+       every bench (Design failures, entries 33 and 34).
+     - tests/test_layout_networks.py and tests/test_returns.py; settling
+       at every corner, and dnl and inl on 84 of the 90 samples, the
+       other 6 listed as pending (CI)
+   * - D3
+     - The two long links differed by 0.54 Ohm, from the n link's extra
+       Via3 and Via4 levels.
+     - minor
+     - Both run on Metal2 and Metal3 with the same via arrays, 6.506 and
+       6.504 Ohm.
+     - the layout script's print, tested in tests/test_layout_networks.py
+   * - D4
+     - Network row 33 had no dummy above it.
+     - minor
+     - Row 34 is a dummy row tied to vss like rows 0 and 16.
+     - LVS of okaref_core (CI)
+   * - D5
+     - The netlist and datasheet gave 16 dummy stacks where 38 are drawn,
+       and the placement comment gave both groups of 16 the array's mean
+       square distance.
+     - minor
+     - The netlist lists the 38 dummy stacks and the 94 dummy segments,
+       and the layout script prints every group's mean square distance
+       (5.41 for the array, 5.25 for both groups of 16, 6.25 and 4.25 for
+       hi3 and lo3), which the datasheet gives.
+     - LVS of okaref_core (CI); datasheet, section 7
+   * - D6
+     - The level shifters powered up in the wrong state and flipped while
+       the reference started, and the 100 us ramps stopped at Q1.
+     - serious
+     - A VDDD-valid detector holds every shifter low and the reference
+       off, and enables the injector after the release (Design failures,
+       entries 35 and 38). startup and startup_mismatch are met: the 1 us and 100 us ramps settle in 6.51 and 3.35 us at tt, 5.63 and 3.26 us at slow and 5.96 and 3.23 us at fast, and the five slow samples in 3.18 to 3.31 us (CI). The injector's vbc pull-down added here cycles in 6 of the 90 linearity samples, which stop (entry 40).
+     - startup at every corner on both ramps, startup_mismatch over 5
+       samples at slow, and the change counts (CI); make crossings
+   * - Q1
+     - A pull-down or a hold alone cannot stop the shifters from changing
+       after the reference starts, since a shifter cannot read a high
+       input before VDDD turns its input devices on.
+     - serious
+     - The detector enables the injector. The start-up bench counts, from
+       the crossing of v(vdd)/2, the changes after the enable (0 at every
+       corner, sample, supply order and crossing) and the changes of any
+       shifter (at most 1, towards its input), and the project row
+       startup_supply_order runs VDDD 50 us before and after VDD at slow
+       (5.77 and 4.28 us).
+     - startup_changes_after_enable, startup_changes_max,
+       startup_changes_wrong_way, startup_supply_order and its changes row
+       (CI); the detector bench at the crossings, shifter_worst included
+   * - Q2
+     - A return resistor in okaref.spice would reach only three benches,
+       and a join inside the core would break LVS.
+     - serious
+     - agndp and agndn stay pins at the core's edge, and every deck and
+       command bench instantiates okaref_array, whose returns a test ties
+       to the layout script's figures.
+     - tests/test_returns.py; LVS of okaref_core (CI)
+   * - Q3
+     - Interleaving the networks row by row would move RL to the end of
+       its string, a gradient error that no random mismatch shows.
+     - serious
+     - The swapped halves stay, with RL in row 17 at the centroid of its
+       RM, and the long links are matched on the RL side.
+     - the layout script's print
