@@ -17,6 +17,7 @@ from okaref.measure import MeasureError
 CELL = "okaref_core"
 OUTPUTS = ["outp", "outn", "botp", "botn"]
 SELECTS = [f"lo{bit}" for bit in range(5)] + [f"hi{bit}" for bit in range(5)]
+BIASES = ["vbp", "vbc"]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([fpnum]?)f?$", re.IGNORECASE)
 
@@ -76,9 +77,9 @@ def coupling(pairs, first, second):
 
 
 def figures(pairs):
-    """Couplings in fF, the worst of each output and of all to a select line, and the worst between outputs."""
+    """Couplings in fF: outputs to select lines and to each other, bias lines to both."""
     nets = {net for pair in pairs for net in pair}
-    missing = [net for net in OUTPUTS + SELECTS if net not in nets]
+    missing = [net for net in OUTPUTS + SELECTS + BIASES if net not in nets]
     if missing:
         raise MeasureError(f"no capacitor touches {', '.join(missing)}")
 
@@ -96,8 +97,10 @@ def figures(pairs):
         result[f"coupling_{output}_select_ff"] = max(result[f"coupling_{output}_{select}_ff"] for select in SELECTS)
     result["coupling_select_ff"] = max(result[f"coupling_{output}_select_ff"] for output in OUTPUTS)
     result["coupling_outputs_ff"] = max(between)
-    for output in OUTPUTS:
-        result[f"wiring_{output}_ff"] = sum(value for pair, value in pairs.items() if output in pair) * 1e15
+    for bias in BIASES:
+        result[f"coupling_{bias}_switching_ff"] = sum(coupling(pairs, bias, net) for net in SELECTS + OUTPUTS) * 1e15
+    for net in OUTPUTS + BIASES:
+        result[f"wiring_{net}_ff"] = sum(value for pair, value in pairs.items() if net in pair) * 1e15
     return result
 
 

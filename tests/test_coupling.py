@@ -64,6 +64,13 @@ def test_wiring_total():
     assert case_figures()["wiring_outp_ff"] == pytest.approx(2.0 + 1.2 + 1.25 + 10.0)
 
 
+def test_bias_lines_to_switching_nets():
+    values = case_figures()
+    assert values["coupling_vbp_switching_ff"] == pytest.approx(0.25)
+    assert values["coupling_vbc_switching_ff"] == pytest.approx(0.01)
+    assert values["wiring_vbp_ff"] == pytest.approx(2000.25)
+
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
@@ -78,6 +85,14 @@ def test_garbled_value():
         coupling.read_capacitors(CASES / "coupling_garbled.spice")
 
 
+def edited_case(tmp_path, old, new):
+    text = (CASES / "coupling_core.spice").read_text()
+    assert old in text
+    path = tmp_path / "edited.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
 def test_truncated_subcircuit(tmp_path):
     text = (CASES / "coupling_core.spice").read_text()
     path = tmp_path / "truncated.spice"
@@ -87,19 +102,14 @@ def test_truncated_subcircuit(tmp_path):
 
 
 def test_other_cell_only(tmp_path):
-    text = (CASES / "coupling_core.spice").read_text()
-    path = tmp_path / "renamed.spice"
-    path.write_text(text.replace("okaref_core", "okaref_copy"))
     with pytest.raises(MeasureError):
-        coupling.read_capacitors(path)
+        coupling.read_capacitors(edited_case(tmp_path, "okaref_core", "okaref_copy"))
 
 
-def test_net_without_capacitor(tmp_path):
-    text = (CASES / "coupling_core.spice").read_text()
-    path = tmp_path / "no_hi2.spice"
-    path.write_text(text.replace("Cw14 hi2 vss 1p\n", ""))
+@pytest.mark.parametrize("card", ["Cw14 hi2 vss 1p\n", "Cw18 vbc lo0 0.01f\nCw19 vbc vss 1p\n"])
+def test_net_without_capacitor(tmp_path, card):
     with pytest.raises(MeasureError):
-        coupling.figures(coupling.read_capacitors(path))
+        coupling.figures(coupling.read_capacitors(edited_case(tmp_path, card, "")))
 
 
 @pytest.mark.parametrize("netlist", ["coupling_garbled.spice", "none.spice", None])

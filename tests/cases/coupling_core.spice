@@ -20,4 +20,9 @@ Cw11 lo1 vss 1p
 Cw12 lo3 vss 1p
 Cw13 hi1 vss 1p
 Cw14 hi2 vss 1p
+Cw15 vbp hi4 0.2f
+Cw16 outn vbp 0.05f
+Cw17 vbp vdd 2p
+Cw18 vbc lo0 0.01f
+Cw19 vbc vss 1p
 .ends okaref_core
