@@ -607,8 +607,11 @@ both outputs have the same neighbours. The bias lines vbp and vbc run above
 them between supply tracks, and their straps run on Metal5 over a Metal4
 vdd plane. The output straps on Metal4 are 0.3 um wide with a vss line
 beside each. The coupling bench prints every coupling of an output to a
-select line and to the other outputs from the extracted netlist, given
-below from the CI run of section 4.
+select line and to the other outputs, and of vbp and vbc to the select and
+output lines, from the extracted netlist, given below from the CI run of
+commit f706b66 (the bias lines' figures were first printed there). The
+bias lines also couple to nets inside the units, whose extracted names do
+not tell switching nets from static ones, so those are not separated.
 
 .. list-table::
    :header-rows: 1
@@ -623,6 +626,10 @@ below from the CI run of section 4.
      - 2.73
    * - outp, outn to everything
      - 713, 725
+   * - vbp, vbc to the select and output lines
+     - 0.046, 0.013
+   * - vbp, vbc to everything
+     - 1258, 432
 
 The layout script computes the resistances below from the drawn squares and
 vias, with the kit's typical sheet and via resistances (Metal1 0.110, Metal2
@@ -662,7 +669,11 @@ benches read each network's ratio as 31.92 and every 32-code carry about
 0.08 LSB low against the drawn networks (Design failures, entry 34). The
 wiring as a whole scales both networks by about +0.28 %, 1.4 mV of full
 scale that the trim takes up. A shared resistance after the join moves both
-outputs alike, since the two returns carry a constant 397 uA together.
+outputs alike, since the two returns carry a constant 397 uA together. Of
+the printed resistances only the returns reach the benches. The vdd track
+and strap (2.35 and 5.52 Ohm) and the vbp track and strap (25.9 and
+26.7 Ohm) are left out of every bench, and core_groups reads the group
+currents of okaref_core alone, with 0 V sources on its return pins.
 
 8 Trim
 ======

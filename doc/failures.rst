@@ -677,3 +677,26 @@ is a vbc pull-down that cannot re-arm the release, for example one driven
 from the enable edge alone, or none with a start window that allows for the
 slower start. dnl and inl stand in the pending list with the 84 samples
 that ran.
+
+41 A clocked start that stopped on a placeholder return
+=======================================================
+
+With placeholder returns of 0.1 and 0.08 Ohm in okaref_array, the settling
+bench at tt stopped at Q1 4.99 ns into its 10 ns supply ramp, with vbp and
+vbc following VDD and va at 0.41 V. Returns of 0.05, 0.09, 0.11 to 0.15 and
+1 Ohm ran through, so the stop depends on the exact time steps of the ramp
+rather than on the value. The drawn returns (0.208 Ohm) run through at every
+corner and sample of the clocked benches in the CI runs of 86ee72a and
+878905c. The fast supply-ramp start itself was not changed, so the same
+kind of stop can come back with another netlist.
+
+42 A detector check that measured itself
+========================================
+
+The first detector bench at the crossings read the VDDD at which a held
+shifter with its input high changes and compared it with the release, but
+that shifter can only change when it is released, so the margin was zero
+by construction. A shifter held for good, read instead, only resolves
+without regeneration and gave a false negative margin. The bench now reads
+the margin between that change and the injector's enable, which is what
+must stay positive.
