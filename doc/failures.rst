@@ -667,16 +667,28 @@ injector and its vbc pull-down turn off together (0.39 us), vbc rises from
 0.15 V towards 0.6 V, the replica current falls, the detector falls, and the
 injector and the pull-down turn on again (0.83 us). The run stopped at the
 second release (1.54 us). The vbc pull-down that entry 35 added made the
-release part of a loop. A latch that holds the injector off once it has
-released after the enable (two NMOS devices from the detector node to
-ground, gated by the injector gate and by en) carried all six samples
-through, but left tt sample 1 with a complement spread of 0.88 LSB and slow
-sample 3 with a code that moved by 0.08 LSB at the end of its hold, so full
-scale was still moving at 12 us. It was not kept. The fix still to be made
-is a vbc pull-down that cannot re-arm the release, for example one driven
-from the enable edge alone, or none with a start window that allows for the
-slower start. dnl and inl stand in the pending list with the 84 samples
-that ran.
+release part of a loop, and the release detector had no hysteresis: det sat
+about 4 % above its threshold when vbc had risen.
+
+A latch that holds the injector off once it has released after the enable
+(two NMOS devices from the detector node to ground, gated by the injector
+gate and by en) carried all six samples through. It was not kept, because tt
+sample 1 read a complement spread of 0.88 LSB and slow sample 3 a code that
+moved by 0.08 LSB at the end of its hold, which were taken for a full scale
+still moving at 12 us. The first reading was wrong: the complement spread
+is the spread of outp + outn over the codes, which the two networks'
+mismatch sets, and the 84 samples of the CI run of f706b66 read up to
+0.92 LSB. Every device added to a cell also draws the mismatch of the
+devices after it in another order, so a sample with an added device is
+another draw. The hold drift of slow sample 3 under the latch was not run
+again.
+
+Fix: the release detector now has hysteresis. Its load has a fifth segment,
+shorted while the injector runs and opened by the release, so det steps up
+by a quarter when the injector stops, and the injector comes back only if
+the replica current falls below about 0.6 of its final value. With it the
+four tt samples run through at the bench's options; slow samples 3 and 17
+still stopped at the first release (entry 43).
 
 41 A clocked start that stopped on a placeholder return
 =======================================================
@@ -700,3 +712,35 @@ by construction. A shifter held for good, read instead, only resolves
 without regeneration and gave a false negative margin. The bench now reads
 the margin between that change and the injector's enable, which is what
 must stay positive.
+
+43 A step across the release at slow
+====================================
+
+With the hysteresis of entry 40, slow samples 3 and 17 of the linearity
+bench still stopped at Q1, at 1.75 us, on the step after the release of the
+injector had begun. The knee window ran at trtol 35 with no step limit
+(nostepsizelimit set). A trace of every node of slow sample 3 shows the last
+accepted point 150 ns after the one before it, with inject falling by
+0.43 V and no node moving fast.
+
+- Slowing the rise of the injector gate (a 0.5 by 10 um pull-up on gi)
+  carried slow sample 3 but stopped slow sample 17.
+- The 25 ns limit of the print step over the window carried both, with the
+  same figures to five digits as the default trtol of 7. A run of all 30
+  slow samples with that limit stopped slow sample 11 at 1.80 us, 20 ns
+  after an accepted point where the release had begun (inject at 1.45 V).
+  The same sample with a 0.5 ns step limit runs through: the injector gate
+  rises in about 6 ns and va falls by 15 mV within 10 ns.
+- The default trtol of 7 with the 25 ns limit carried slow sample 11, but a
+  run of all 30 slow samples stopped slow sample 26 at 1.79 us.
+
+Every added device draws the mismatch of the devices after it in another
+order, so each of these runs met other samples. Fix: the injector's own gate
+(gs) now falls within nanoseconds and rises through a weak pull-up on
+0.3 pF, so the 8 uA into va fades out; in slow sample 3 gs reaches 0.5 V
+58 ns and 2.5 V 257 ns after the release. The fast edges of the release
+stay inside okaref_startup, and only the slow vbc line leaves it. With it
+and the bench's earlier options, 6 of the 30 slow samples still stopped at
+1.73 us, on the step before the release (inject at 2.38 V after a 145 ns
+step), so the knee window also keeps trtol 7 and the 25 ns limit, with
+which all 30 slow samples ran through (16.7 CPU minutes, eight at a time).
