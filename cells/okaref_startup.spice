@@ -52,18 +52,18 @@ XMRH      nr     vbp    mr     vdd  sg13_hv_pmos  w=4u    l=10u    as=1.20p ad=1
 XMRC      det    vbc    nr     vdd  sg13_hv_pmos  w=8u    l=1u     as=2.40p ad=2.40p ps=16.6u pd=16.6u
 
 * detector load, about 146 kOhm while the injector runs, 183 kOhm once released
-* The fifth segment is shorted while the injector runs and opens at the
-* release, so det steps up by a quarter and the injector comes back only if
-* the replica current falls below about 0.6 of its final value. Without it
-* the release sat on the operating point: when vbc rose after the release the
-* replica current fell by about 4 %, det fell back across the threshold and
-* the injector cycled (Design failures, entry 40).
+* The fifth segment is shorted while the injector runs and opens about
+* 30 ns after the release, so det steps up by a quarter and the injector
+* comes back only if the replica current falls below about 0.6 of its final
+* value. Without it the release sat on the operating point: when vbc rose
+* after the release the replica current fell by about 4 %, det fell back
+* across the threshold and the injector cycled (Design failures, entry 40).
 XRD0      det    rd1    vss    rppd          w=0.5u  l=70u    b=0   $ 0.75 x 6.4 uA lifts det to the NMOS threshold
 XRD1      rd1    rd2    vss    rppd          w=0.5u  l=70u    b=0
 XRD2      rd2    rd3    vss    rppd          w=0.5u  l=70u    b=0
 XRD3      rd3    rd4    vss    rppd          w=0.5u  l=70u    b=0
 XRD4      rd4    vss    vss    rppd          w=0.5u  l=70u    b=0   $ hysteresis segment
-XMRS      rd4    injecting vss vss  sg13_hv_nmos  w=1u    l=0.45u  as=0.30p ad=0.30p ps=2.6u  pd=2.6u   $ a few kOhm on, small beside the 37 kOhm segment
+XMRS      rd4    hs     vss    vss  sg13_hv_nmos  w=1u    l=0.45u  as=0.30p ad=0.30p ps=2.6u  pd=2.6u   $ a few kOhm on, small beside the 37 kOhm segment
 
 * release detector
 XMN1      inject det    vss    vss  sg13_hv_nmos  w=2u    l=1u     as=0.60p ad=0.60p ps=4.6u  pd=4.6u
@@ -82,15 +82,17 @@ XMK1      injecting gi  vss    vss  sg13_hv_nmos  w=0.5u  l=0.45u  as=0.15p ad=0
 XMK2      injecting gi  vdd    vdd  sg13_hv_pmos  w=1u    l=0.45u  as=0.30p ad=0.30p ps=2.6u  pd=2.6u
 XMK       vbc    injecting vss vss  sg13_hv_nmos  w=0.5u  l=4u     as=0.15p ad=0.15p ps=1.6u  pd=1.6u   $ vbc sits near 0.1 V at slow while it is on
 
-* injector gate: on within nanoseconds, off over about 200 ns
-* The weak pull-up on 0.3 pF fades the 8 uA out of va over about 200 ns
-* instead of within nanoseconds, so the fast edges of the release stay inside
-* this cell (Design failures, entry 43).
-XMG1      gs     injecting vss vss  sg13_hv_nmos  w=1u    l=0.45u  as=0.30p ad=0.30p ps=2.6u  pd=2.6u
-XMG2      gs     injecting vdd vdd  sg13_hv_pmos  w=0.5u  l=10u    as=0.15p ad=0.15p ps=1.6u  pd=1.6u   $ a few uA into about 0.3 pF
-XCG       gs     vdd    cap_cmim      w=14u   l=14u   $ 0.3 pF, and the gate follows VDD while it ramps
+* hysteresis switch gate
+* hs rises with the injector gate's fall and falls about 30 ns after its rise
+* (tt sample 1), once the gate has switched, so the hysteresis does not feed
+* back into the release. hs is low in the released state, so a low guess of
+* it in an operating point only leaves the segment open (Design failures,
+* entry 43).
+XMQ1      hs     gi     vdd    vdd  sg13_hv_pmos  w=1u    l=0.45u  as=0.30p ad=0.30p ps=2.6u  pd=2.6u
+XMQ2      hs     gi     vss    vss  sg13_hv_nmos  w=0.5u  l=10u    as=0.15p ad=0.15p ps=1.6u  pd=1.6u   $ weak, so hs lags the gate
+XCQ       hs     vss    cap_cmim      w=10u   l=10u   $ 0.15 pF
 
 * injector
-XMPI      va     gs     vdd    vdd  sg13_hv_pmos  w=1u    l=10u    as=0.30p ad=0.30p ps=2.6u  pd=2.6u   $ about 8 uA into va while held on
+XMPI      va     gi     vdd    vdd  sg13_hv_pmos  w=1u    l=10u    as=0.30p ad=0.30p ps=2.6u  pd=2.6u   $ about 8 uA into va while held on
 
 .ends okaref_startup

@@ -95,16 +95,13 @@ over the last microsecond before the clock starts.
 =========
 
 The function, start-up and detector benches were rerun for the power-up
-sequence, the shielded output tracks and the networks' returns, with the
-drawn and extracted okaref_core in the okaref_array wrapper and the other
-blocks as schematics. The function figures are from ``make crossings
-CROSSING_BENCHES="function startup detector" JOBS=7`` on commit 2dac5cc on
-2026-12-24 (79.9 CPU minutes with its start-up and detector runs), before
-the enable edge of okaref_startup was slowed (Design failures, entry 38).
-The start-up and detector figures are from ``signoff sim
-crossings/okaref.toml startup detector`` at the seven crossings on commit
-878905c, the circuit of the CI run (22.5 CPU minutes, 3.5 minutes on 7
-cores).
+sequence with the release hysteresis and the fading injector gate, the
+shielded output tracks and the networks' returns, with the drawn and
+extracted okaref_core in the okaref_array wrapper and the other blocks as
+schematics. The figures are from ``make crossings
+CROSSING_BENCHES="function startup detector" JOBS=4`` on the circuit of
+commit 2dc38de on 2026-12-25 (69.6 CPU minutes: function 48.9, start-up
+20.6, detector 0.1; the longest run 8.8 minutes).
 
 .. list-table::
    :header-rows: 1
@@ -118,25 +115,25 @@ cores).
      - Enable margin (mV)
    * - slow_cold_high
      - 0.0866
-     - 513.4
-     - 2.30
+     - 513.5
+     - 2.26
      - 0
      - 0.908
      - 0.59
    * - slow_cold_low
      - 0.0876
      - 513.4
-     - 5.63
+     - 5.46
      - 0
      - 0.887
      - 0.76
    * - fast_hot_low
      - 0.0889
      - 510.3
-     - 6.87
+     - 6.81
      - 0
      - 0.708
-     - 0.84
+     - 0.85
    * - fast_cold
      - 0.0892
      - 510.0
@@ -157,11 +154,11 @@ cores).
      - 5.79
      - 0
      - 0.751
-     - 0.72
+     - 0.73
    * - passives_low
      - 0.0902
      - 517.6
-     - 5.72
+     - 5.64
      - 0
      - 0.882
      - 0.73
@@ -228,7 +225,7 @@ No block stopped working or missed a row at the crossings. The detector
 releases the shifters at 0.708 to 0.908 V of VDDD, below the 1.08 V
 minimum, and at shifter_worst every shifter still changed once, towards its
 input, before the injector's enable. The start-up is slowest at
-fast_hot_low (6.87 us after a 1 us ramp). The loop's DC
+fast_hot_low (6.81 us after a 1 us ramp). The loop's DC
 gain is lowest at fast_hot_low (84.4 dB) and its phase margin lowest at
 fast_cold (77.3 deg). Settling is slowest at slow_cold_low (68.7 ns, with the
 extracted core), 11 ns inside the limit. An earlier run with an output clamp

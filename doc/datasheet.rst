@@ -533,9 +533,9 @@ Each block is one SPICE subcircuit in ``cells/``.
        half the pull-down), the hold of the level shifters and of vbc, and
        the injector into va, enabled 50 to 100 ns after the hold releases
        and released when a replica unit stack lifts a 146 kOhm load to the
-       NMOS threshold; the load then grows to 183 kOhm, so the injector
-       returns only below about 0.6 of the final current, and its gate
-       fades the 8 uA out over about 200 ns
+       NMOS threshold; about 30 ns after the release the load grows to
+       183 kOhm, so the injector returns only below about 0.6 of the final
+       current
    * - okaref_levelshift
      - VDDD input inverter, cross-coupled hv latch, a pull-down that holds
        the output low while hold is asserted, and a two-stage buffer

@@ -716,31 +716,51 @@ must stay positive.
 43 A step across the release at slow
 ====================================
 
-With the hysteresis of entry 40, slow samples 3 and 17 of the linearity
-bench still stopped at Q1, at 1.75 us, on the step after the release of the
-injector had begun. The knee window ran at trtol 35 with no step limit
-(nostepsizelimit set). A trace of every node of slow sample 3 shows the last
-accepted point 150 ns after the one before it, with inject falling by
-0.43 V and no node moving fast.
+With the hysteresis of entry 40 switched straight from the injector's
+inverted gate, slow samples 3 and 17 of the linearity bench still stopped
+at Q1, at 1.75 us, on the step after the release of the injector had begun.
+The knee window ran at trtol 35 with no step limit (nostepsizelimit set). A
+trace of every node of slow sample 3 shows the last accepted point 150 ns
+after the one before it, with inject falling by 0.43 V and no node moving
+fast. A run of the same sample with a 0.5 ns step limit goes through the
+release: the injector gate rises in about 6 ns and va falls by 15 mV within
+10 ns. The step control, not the circuit, stops there, but how often it
+does depends on the circuit. Every added device also draws the mismatch of
+the devices after it in another order, so each variant below met other
+samples; the counts are over the 30 slow samples, run to the end of the
+knee window.
 
-- Slowing the rise of the injector gate (a 0.5 by 10 um pull-up on gi)
-  carried slow sample 3 but stopped slow sample 17.
-- The 25 ns limit of the print step over the window carried both, with the
-  same figures to five digits as the default trtol of 7. A run of all 30
-  slow samples with that limit stopped slow sample 11 at 1.80 us, 20 ns
-  after an accepted point where the release had begun (inject at 1.45 V).
-  The same sample with a 0.5 ns step limit runs through: the injector gate
-  rises in about 6 ns and va falls by 15 mV within 10 ns.
-- The default trtol of 7 with the 25 ns limit carried slow sample 11, but a
-  run of all 30 slow samples stopped slow sample 26 at 1.79 us.
+.. list-table::
+   :header-rows: 1
 
-Every added device draws the mismatch of the devices after it in another
-order, so each of these runs met other samples. Fix: the injector's own gate
-(gs) now falls within nanoseconds and rises through a weak pull-up on
-0.3 pF, so the 8 uA into va fades out; in slow sample 3 gs reaches 0.5 V
-58 ns and 2.5 V 257 ns after the release. The fast edges of the release
-stay inside okaref_startup, and only the slow vbc line leaves it. With it
-and the bench's earlier options, 6 of the 30 slow samples still stopped at
-1.73 us, on the step before the release (inject at 2.38 V after a 145 ns
-step), so the knee window also keeps trtol 7 and the 25 ns limit, with
-which all 30 slow samples ran through (16.7 CPU minutes, eight at a time).
+   * - Start-up circuit
+     - trtol 35, no step limit
+     - trtol 7, 25 ns limit
+   * - no hysteresis (before entry 40)
+     - 2 stops
+     - 0
+   * - hysteresis switched from the inverted gate
+     - 3
+     - 1 (sample 26)
+   * - the same, with the injector's gate faded over 200 ns
+     - 6
+     - 0
+   * - hysteresis switched about 30 ns after the release
+     - 8
+     - 0
+
+The faded gate was tried first and was in the CI run of commit 2dc38de. Its
+weak pull-up left the gate low in the operating point's gmin stepping, so
+the loop bench found no operating point at tt and fast, and trim slow
+sample 3 stopped at Q1 on all three start ramps. The design keeps the
+hysteresis switched from a node that follows the gate's fall at once and
+its rise about 30 ns later (hs), with the injector on the gate itself. With
+it the loop bench's operating point converges at tt, slow and fast, trim's
+10 ns start ramp runs through on all 30 samples, and the linearity knee at
+trtol 7 with the 25 ns limit runs through on the 30 samples of each corner,
+with one injection in each tt and fast sample and no cycle (the slow runs
+did not save the gate). The linearity bench therefore keeps
+the default trtol of 7 and the 25 ns step limit over its knee window. The
+tests above ran the linearity decks to the end of the knee window (3 us)
+and the trim start and loop decks of the CI run of 2dc38de with the start-up
+cell replaced.
