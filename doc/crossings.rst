@@ -95,13 +95,14 @@ over the last microsecond before the clock starts.
 =========
 
 The function, start-up and detector benches were rerun for the power-up
-sequence with the release hysteresis and the fading injector gate, the
-shielded output tracks and the networks' returns, with the drawn and
+sequence with the release hysteresis (Design failures, entries 40 and 43),
+the shielded output tracks and the networks' returns, with the drawn and
 extracted okaref_core in the okaref_array wrapper and the other blocks as
 schematics. The figures are from ``make crossings
 CROSSING_BENCHES="function startup detector" JOBS=4`` on the circuit of
-commit 2dc38de on 2026-12-25 (69.6 CPU minutes: function 48.9, start-up
-20.6, detector 0.1; the longest run 8.8 minutes).
+commit 76c022f on 2026-12-25 (71.8 CPU minutes: function 50.4, start-up
+21.2, detector 0.1; the longest run 9.3 minutes, with a start-up bench run
+sharing the host for its first minutes).
 
 .. list-table::
    :header-rows: 1
@@ -116,24 +117,24 @@ commit 2dc38de on 2026-12-25 (69.6 CPU minutes: function 48.9, start-up
    * - slow_cold_high
      - 0.0866
      - 513.5
-     - 2.26
+     - 2.29
      - 0
      - 0.908
      - 0.59
    * - slow_cold_low
      - 0.0876
      - 513.4
-     - 5.46
+     - 5.66
      - 0
      - 0.887
-     - 0.76
+     - 0.75
    * - fast_hot_low
      - 0.0889
      - 510.3
-     - 6.81
+     - 6.89
      - 0
      - 0.708
-     - 0.85
+     - 0.84
    * - fast_cold
      - 0.0892
      - 510.0
@@ -154,11 +155,11 @@ commit 2dc38de on 2026-12-25 (69.6 CPU minutes: function 48.9, start-up
      - 5.79
      - 0
      - 0.751
-     - 0.73
+     - 0.72
    * - passives_low
      - 0.0902
      - 517.6
-     - 5.64
+     - 5.75
      - 0
      - 0.882
      - 0.73
@@ -225,7 +226,7 @@ No block stopped working or missed a row at the crossings. The detector
 releases the shifters at 0.708 to 0.908 V of VDDD, below the 1.08 V
 minimum, and at shifter_worst every shifter still changed once, towards its
 input, before the injector's enable. The start-up is slowest at
-fast_hot_low (6.81 us after a 1 us ramp). The loop's DC
+fast_hot_low (6.89 us after a 1 us ramp). The loop's DC
 gain is lowest at fast_hot_low (84.4 dB) and its phase margin lowest at
 fast_cold (77.3 deg). Settling is slowest at slow_cold_low (68.7 ns, with the
 extracted core), 11 ns inside the limit. An earlier run with an output clamp

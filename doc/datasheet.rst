@@ -129,20 +129,20 @@ lower end of the npn13G2 card's range, whose forward Gummel data start at
 4 Results
 =========
 
-The figures below are from the CI run of commit 878905c on 2026-12-24
+The figures below are from the CI run of commit 76c022f on 2026-12-25
 (``.ci/run`` on a clean clone, ``signoff run signoff/okaref.toml``, verdict
-SIGNOFF OPEN), as printed by ``python3 scripts/results.py --summary
+SIGNOFF PASS), as printed by ``python3 scripts/results.py --summary
 build/signoff/okaref``. Minimum and maximum are taken over every corner and
 mismatch sample of the row, and the typical value is the tt run or the
 median over the tt samples. The source is the model for the model's rows,
 the extracted okaref_core for the array's rows, and otherwise the
 transistor benches, in which okaref_core is extracted (section 7) in its
 okaref_array wrapper and the other blocks are schematics with junction
-areas and estimated wire loads. Six of the 90 linearity samples stop in the
-simulator where the start-up injector cycles (Design failures, entry 40),
-so dnl and inl stand in the pending list with the 84 samples that ran. The
-stretch rows dnl_stretch (0.548 LSB at worst) and glitch_impulse (267 to
-354 pV s) are missed and printed. Every other row is met.
+areas and estimated wire loads. All 90 linearity samples run through. The
+stretch rows dnl_stretch (0.578 LSB at worst, 5 of the 90 samples above
+0.5 LSB, each at the 511 to 512 carry) and glitch_impulse (267 to 354 pV s)
+are missed and printed, and stand in the pending list. Every other row is
+met.
 
 .. list-table::
    :header-rows: 1
@@ -158,17 +158,17 @@ stretch rows dnl_stretch (0.548 LSB at worst) and glitch_impulse (267 to
      - Status
    * - function_typical
      - ≤ 1
-     - 0.0859
-     - 0.0859
-     - 0.0859
+     - 0.0858
+     - 0.0858
+     - 0.0858
      - LSB
      - 1
      - transistors, schematic blocks with the extracted core
      - met
    * - function
      - ≤ 1
-     - 0.0859
-     - 0.0859
+     - 0.0858
+     - 0.0858
      - 0.0885
      - LSB
      - 3
@@ -176,36 +176,36 @@ stretch rows dnl_stretch (0.548 LSB at worst) and glitch_impulse (267 to
      - met
    * - full_scale
      - ≥ -2, ≤ 2
-     - -1.034
-     - -0.1139
-     - 1.149
+     - -0.9257
+     - -0.41
+     - 1.115
      - mV
      - 30
      - transistors, schematic blocks with the extracted core
      - met
    * - full_scale_untrimmed
      - reported
-     - -6.327
-     - -0.02345
-     - 9.204
+     - -6.346
+     - -0.2424
+     - 9.171
      - mV
      - 30
      - transistors, schematic blocks with the extracted core
      - printed
    * - drift
      - ≤ 80
-     - 6.229
-     - 13.05
-     - 24.14
+     - 6.225
+     - 12.86
+     - 25.95
      - ppm/C
      - 30
      - transistors, schematic blocks with the extracted core
      - met
    * - supply_sensitivity
      - ≤ 1
-     - 0.0055
-     - 0.0197
-     - 0.0283
+     - 0.0059
+     - 0.01885
+     - 0.0285
      - mV
      - 30
      - transistors, schematic blocks with the extracted core
@@ -221,29 +221,29 @@ stretch rows dnl_stretch (0.548 LSB at worst) and glitch_impulse (267 to
      - met
    * - dnl
      - ≤ 1
-     - 0.09399
-     - 0.1936
-     - 0.5485
+     - 0.08349
+     - 0.1894
+     - 0.5778
      - LSB
-     - 84 of 90
+     - 90
      - extracted array
-     - listed, 84 of 90 runs
+     - met
    * - inl
      - ≤ 3
-     - 0.07825
-     - 0.1511
-     - 0.3252
+     - 0.06963
+     - 0.1556
+     - 0.3725
      - LSB
-     - 84 of 90
+     - 90
      - extracted array
-     - listed, 84 of 90 runs
+     - met
    * - dnl_stretch
      - ≤ 0.5 (stretch)
-     - 0.09399
-     - 0.1936
-     - 0.5485
+     - 0.08349
+     - 0.1894
+     - 0.5778
      - LSB
-     - 84 of 90
+     - 90
      - extracted array
      - printed
    * - settling
@@ -267,26 +267,26 @@ stretch rows dnl_stretch (0.548 LSB at worst) and glitch_impulse (267 to
    * - startup
      - ≤ 50
      - 3.233
-     - 6.511
-     - 6.511
+     - 6.537
+     - 6.537
      - us
      - 8
      - transistors, schematic blocks with the extracted core
      - met
    * - model_full_scale
      - ≤ 1
-     - 0.0007957
-     - 0.0007957
-     - 0.006862
+     - 0.0009013
+     - 0.0009013
+     - 0.006848
      - mV
      - 3
      - model
      - met
    * - sfdr
      - ≥ 60 (stretch)
-     - 74.27
-     - 76.6
-     - 76.88
+     - 72.02
+     - 76.74
+     - 76.97
      - dBc
      - 10
      - model
@@ -338,7 +338,7 @@ stretch rows dnl_stretch (0.548 LSB at worst) and glitch_impulse (267 to
      - met
    * - startup_mismatch
      - ≤ 50
-     - 3.178
+     - 3.181
      -
      - 3.314
      - us
@@ -392,9 +392,9 @@ stretch rows dnl_stretch (0.548 LSB at worst) and glitch_impulse (267 to
      - met
    * - startup_supply_order
      - ≤ 50
-     - 4.283
+     - 4.324
      -
-     - 5.767
+     - 5.799
      - us
      - 3
      - transistors, schematic blocks with the extracted core
@@ -434,7 +434,7 @@ The plots are drawn by ``make plots`` from the same CI run, each from its
 tt run or its first tt sample.
 
 The function bench runs the whole macro with its register at 10 MS/s. Its
-worst settled error is 0.0859, 0.0876 and 0.0885 LSB at tt, slow and fast,
+worst settled error is 0.0858, 0.0876 and 0.0885 LSB at tt, slow and fast,
 full scale spans 512.24, 513.36 and 510.28 mV, and the drain of the one-unit
 group moves by 59.0, 64.6 and 61.4 mV at the 511 to 512 step. Most of the
 error is the 0.08 LSB that the benches read at every 32-code carry from the
@@ -444,16 +444,16 @@ moved the worst code by 0.023 LSB at tt (Design failures, entry 27).
 
 .. image:: transfer.png
 
-DNL and INL of tt mismatch sample 2, computed from its measured bit weights
-on the extracted core at the middle trim codes (sample 1 stops in the
-simulator, Design failures, entry 40). The 511 to 512 carry sets the DNL,
--0.217 LSB, and INL reaches 0.159 LSB.
+DNL and INL of tt mismatch sample 1, computed from its measured bit weights
+on the extracted core at the middle trim codes. The 255 to 256 and 767 to
+768 carries set the DNL, -0.180 LSB, and INL reaches 0.140 LSB at code 223.
+In the samples whose DNL exceeds 0.5 LSB the 511 to 512 carry sets it.
 
 .. image:: linearity.png
 
 Full scale of tt mismatch sample 1 after trim (codes 7 and 16), from -40 to
-85 C at 3.0 and 3.6 V. Its box drift is 13.6 and 13.7 ppm/C and its
-full-scale error at 27 C is +0.34 mV.
+85 C at 3.0 and 3.6 V. Its box drift is 13.5 and 13.6 ppm/C and its
+full-scale error at 27 C is +0.32 mV.
 
 .. image:: drift.png
 
@@ -492,7 +492,7 @@ The reference loop has a 94.5 dB loop gain at DC and crosses over at
 
 .. image:: loop.png
 
-At tt, full scale settles to within 0.5 mV 6.51 us after the end of a 1 us
+At tt, full scale settles to within 0.5 mV 6.54 us after the end of a 1 us
 supply ramp. The injector is enabled 0.75 us into the run, once VDDD is
 valid, and every level shifter changes once before it.
 
@@ -701,11 +701,11 @@ over -40 to 85 C is smallest. It refuses a missing, repeated, non-finite or
 implausible reading and a probe that moves full scale the wrong way
 (``okaref/trim.py``). The trim_ends bench compares the fit with transistor
 full scale at the four end pairs of both trims. In the CI run of commit
-09605f4 at tt it lies within 0.016 mV of transistors at all eight end
+76c022f at tt it lies within 0.016 mV of transistors at all eight end
 points, 27 and 85 C.
 
 The untrimmed 27 to 85 C slope and the chosen codes of every sample are
-given below, from the CI run of commit 09605f4. The procedure stays within
+given below, from the CI run of commit 76c022f. The procedure stays within
 codes 7 to 10 of trim_r0 and 15 to 19 of trim_r12.
 
 .. list-table::
@@ -716,17 +716,17 @@ codes 7 to 10 of trim_r0 and 15 to 19 of trim_r12.
      - trim_r0
      - trim_r12
    * - tt
-     - -35.6 to 22.5 (10)
+     - -35.6 to 23.0 (10)
      - 7 to 9
      - 15 to 19
    * - slow
-     - -16.9 to 40.7 (10)
+     - -16.9 to 41.1 (10)
      - 8 to 10
-     - 16 to 18
+     - 15 to 18
    * - fast
-     - -47.3 to 11.2 (10)
+     - -47.3 to 11.6 (10)
      - 7 to 9
-     - 16 to 19
+     - 15 to 19
 
 DNL and INL hardly move with the trim codes. A record run outside CI
 (``make linearity-ends JOBS=8`` on commit 80bff81, 10 samples at tt with the
@@ -814,7 +814,7 @@ networks and runs the model on a quantised full-scale 1.01 MHz sine at
 into each period and its 1000 points give the spectrum.
 
 The model bench's figures at each corner are given below, from the CI run
-of commit 09605f4. Full scale is at code 1023 and the middle trim codes.
+of commit 76c022f. Full scale is at code 1023 and the middle trim codes.
 The block figure is at 27 C and 3.3 V, and the model and the whole macro
 are at the corner's own temperature and supply, so the slow and fast rows
 test the temperature and supply terms.
@@ -827,52 +827,56 @@ test the temperature and supply terms.
      - slow
      - fast
    * - rl_p, Ohm
-     - 78.09
-     - 85.46
-     - 70.72
+     - 78.30
+     - 85.67
+     - 70.93
    * - ratio_p
-     - 32.000
-     - 32.000
-     - 32.000
+     - 31.918
+     - 31.925
+     - 31.909
    * - rout_p, Ohm
-     - 2498.9
-     - 2734.8
-     - 2263.0
+     - 2499.1
+     - 2735.0
+     - 2263.2
    * - a1, ppm/C
-     - 15.31
-     - 33.57
-     - 3.84
+     - 15.30
+     - 33.55
+     - 3.82
    * - a2, ppm/C^2
-     - -0.2045
+     - -0.2046
      - -0.2019
-     - -0.2059
+     - -0.2060
    * - s1, ppm/V
      - 38.9
      - 37.5
      - 41.4
    * - worst bit weight, model against block runs, LSB
      - 0.00026
-     - 0.00029
+     - 0.00030
      - 0.00023
    * - block full scale at 27 C and 3.3 V, mV
-     - 512.149
-     - 514.899
-     - 510.416
+     - 512.232
+     - 514.975
+     - 510.507
    * - model full scale at the corner, mV
-     - 512.149
-     - 513.269
-     - 510.183
+     - 512.232
+     - 513.345
+     - 510.273
    * - whole-macro full scale at the corner, mV
-     - 512.148
-     - 513.262
-     - 510.189
+     - 512.231
+     - 513.338
+     - 510.279
    * - model_full_scale, mV
-     - 0.0008
-     - 0.0069
+     - 0.0009
+     - 0.0068
      - 0.0066
 
+The ratio reads 31.92 rather than 32 because the returns of okaref_array sit
+in series with RL while the RM links that match them in the drawing are not
+in the capacitance-only extraction (Design failures, entry 34).
+
 Over the 10 mismatch samples at tt, the SFDR of the 1000-point sine lies
-between 72.3 and 76.9 dBc (sample 3 is the worst), against 76.9 dBc for the
+between 72.0 and 77.0 dBc (sample 5 is the worst), against 76.9 dBc for the
 ideal quantised sine. The spectrum below is that of sample 1.
 
 .. image:: spectrum.png
@@ -944,7 +948,7 @@ array. The final database is then timed at the slow (1.08 V, 125 C) and the
 fast (1.32 V, -40 C) Liberty, each in its own session with the flow's
 extracted parasitics.
 
-The register's figures from the CI run of commit 09605f4 are given below.
+The register's figures from the CI run of commit 76c022f are given below.
 
 .. list-table::
    :header-rows: 1
@@ -970,20 +974,21 @@ extracted okaref_core in every transistor bench, and ``signoff run
 signoff/okaref_core.toml`` runs the core's DRC, LVS, extraction, its group
 currents at tt, slow and fast and its layout fault.
 
-The CPU minutes below are from the CI run of commit 878905c, as printed
+The CPU minutes below are from the CI run of commit 76c022f, as printed
 by ``python3 scripts/cputime.py`` on the run's spec and fault folders. Each
 ngspice run is one thread, and the run had the 8 cores to itself. The whole
-``.ci/run`` took 32.0 minutes, and its user and system time, taken by
-``/usr/bin/time`` over every process that it started, was 189.1 minutes.
-The benches took 168.0 CPU minutes, the faults 13.7 and the core's checks
-6.1, 187.8 in all, against the 180 that CI allows, and the longest run took
-8.7 minutes (function at fast) against 12. The total is missed and stands
-in the pending list. Against the run of commit 09605f4 the start-up bench
-fell from 53.6 to 45.8 minutes, since no run stops in the simulator, while
-the settling bench's major-carry steps (11.4 against 7.1), the linearity
-start kept careful to 3 us (45.1 against 39.7) and the supply-order runs
-added to it. On a 2-core machine of this speed the run would take about
-187.8 / 2 + 8.7, near 103 minutes, within CI's 120.
+``.ci/run`` took 33.2 minutes, and its user and system time, taken by
+``/usr/bin/time`` over every process that it started, was 198.0 minutes.
+The benches took 178.2 CPU minutes, the faults 13.1 and the core's checks
+6.0, 197.3 in all, against the 180 that CI allows, and the longest run took
+8.9 minutes (function at fast) against 12. The total is missed and stands
+in the pending list (Design failures, entry 44). Against the run of commit
+878905c, on a host of the same speed (the function bench took 23.5 minutes
+against 23.3), the linearity bench grew from 45.1 to 57.1 minutes, since
+all 90 samples run to the end and its knee window runs at trtol 7 with a
+25 ns step limit, and the start-up bench from 45.8 to 48.8. On a 2-core
+machine of this speed the run would take about 197.3 / 2 + 8.9, near 108
+minutes, within CI's 120.
 
 .. list-table::
    :header-rows: 1
@@ -998,56 +1003,56 @@ added to it. On a 2-core machine of this speed the run would take about
        and full-scale steps at 10 MS/s; KLU solver, trtol 70 once the clock
        runs
      - 3
-     - 23.3
-     - 7.92 / 8.66
+     - 23.5
+     - 7.71 / 8.89
    * - trim
      - start-up, then one ngspice process for the six readings at 27 and
        85 C, the procedure's codes, the VDD sweep, one drift sweep a supply
        and the repeated first reading, 10 samples a corner, without the
        core's wiring capacitors
      - 30
-     - 24.2
-     - 0.74 / 1.47
+     - 21.2
+     - 0.71 / 0.82
    * - trim_ends
      - start-up, readings and the four end pairs at 27 and 85 C, tt
      - 1
      - 0.7
-     - 0.73
+     - 0.65
    * - linearity
-     - start-up from a 10 ns supply ramp to 12 us, careful to 3 us, then 17
-       codes held 250 ns each under a 25 ns step limit, 30 samples a corner
-       (6 stop)
+     - start-up from a 10 ns supply ramp to 12 us, careful to 3 us (trtol 7,
+       25 ns step limit), then 17 codes held 250 ns each under a 25 ns step
+       limit, 30 samples a corner
      - 90
-     - 45.1
-     - 0.48 / 0.73
+     - 57.1
+     - 0.63 / 0.77
    * - settling
      - supply-ramp start, code 0 to 1023 and back, then 511 to 512 and
        back, 400 ns a step
      - 3
-     - 11.4
-     - 3.81 / 3.92
+     - 11.6
+     - 3.94 / 3.96
    * - current
      - supply-ramp start, supply current over full-scale steps at 10 MS/s
      - 1
      - 2.5
-     - 2.46
+     - 2.49
    * - loop
      - AC loop gain by double injection, KLU solver
      - 3
      - 1.4
-     - 0.37 / 0.61
+     - 0.40 / 0.69
    * - startup
      - 1 and 100 us supply ramps at every corner, 5 samples at slow, and
        VDDD 50 us before and after VDD at slow
      - 13
-     - 45.8
-     - 3.56 / 4.11
+     - 48.8
+     - 3.80 / 4.32
    * - model
      - block runs, fit, model at the corner and the whole macro at tt, slow
        and fast; block runs and the model's sine on 10 samples at tt
      - 13
-     - 12.9
-     - 0.51 / 2.48
+     - 10.7
+     - 0.47 / 2.08
    * - coupling
      - reads the extracted core's capacitors, at each corner
      - 3
@@ -1057,8 +1062,8 @@ added to it. On a 2-core machine of this speed the run would take about
      - register in Icarus through d_cosim around the model, and the reset
        test
      - 1
-     - 0.0
-     - 0.04
+     - 0.1
+     - 0.05
    * - flow
      - stock OpenROAD flow on one core and timing at slow and fast
      - 1
@@ -1067,28 +1072,28 @@ added to it. On a 2-core machine of this speed the run would take about
    * - fault swapped_msb_lines
      - function at tt on the patched copy
      - 1
-     - 7.4
-     - 7.40
+     - 7.1
+     - 7.14
    * - fault swapped_trim_r0_bits
      - model at tt, slow and fast on the patched copy
      - 3
-     - 6.3
-     - 2.09 / 2.28
+     - 5.9
+     - 1.96 / 2.03
    * - fault reset_bit_high
      - logic on the patched copy
      - 1
-     - 0.0
-     - 0.04
+     - 0.1
+     - 0.06
    * - okaref_core checks
      - DRC, LVS and extraction (26 s), core_groups at tt, slow and fast,
        and the LVS of the unit_select_neighbour fault (6 s)
      - 3
-     - 6.1
-     - 1.87 / 1.89
+     - 6.0
+     - 1.99 / 2.05
 
 All three faults of okaref.toml were caught in the same run
 (swapped_msb_lines by function_typical at 256.0 LSB, swapped_trim_r0_bits
 by model_full_scale at 31.1 to 48.7 mV, reset_bit_high by logic_bench with
 51 failures). The core's row group_error reads 0.0004, 0.0001 and 0.0015 %
 at tt, slow and fast (at most 1 %), its drawn area is 51,349 um2, and the
-layout fault is caught by LVS, all in the same CI run of commit 878905c.
+layout fault is caught by LVS, all in the same CI run of commit 76c022f.

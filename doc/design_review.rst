@@ -270,7 +270,10 @@ following table lists each failing case in the same form.
        host on which every bench ran 1.3 to 1.5 times as long, so the limit
        stands in the pending list again. With the power-up sequence, the
        supply-order runs and the major-carry steps the CI run of 878905c
-       took 187.8 minutes, its longest run 8.7.
+       took 187.8 minutes, its longest run 8.7, and with all 90 linearity
+       samples run through a careful knee window the CI run of 76c022f
+       took 197.3, its longest run 8.9 (Design failures, entry 44). The
+       limit stands in the pending list.
      - scripts/cputime.py on the CI run, in the datasheet
    * - P5
      - A layout fault in okaref.toml cannot be caught, since that
@@ -286,7 +289,7 @@ following table lists each failing case in the same form.
 The drawn core, its extracted netlist and the start-up runs were read after
 okaref_core landed (D1 to D6), and the repair plan was read before it was
 handed out (Q1 to Q3). The following table lists each failing case in the
-same form. Figures named CI are from the CI run of commit 878905c.
+same form. Figures named CI are from the CI run of commit 76c022f.
 
 .. list-table::
    :header-rows: 1
@@ -323,8 +326,7 @@ same form. Figures named CI are from the CI run of commit 878905c.
        the RM side, leaving 0.002 Ohm. okaref_array places each return in
        every bench (Design failures, entries 33 and 34).
      - tests/test_layout_networks.py and tests/test_returns.py; settling
-       at every corner, and dnl and inl on 84 of the 90 samples, the
-       other 6 listed as pending (CI)
+       at every corner, and dnl and inl on all 90 samples (CI)
    * - D3
      - The two long links differed by 0.54 Ohm, from the n link's extra
        Via3 and Via4 levels.
@@ -353,7 +355,13 @@ same form. Figures named CI are from the CI run of commit 878905c.
      - serious
      - A VDDD-valid detector holds every shifter low and the reference
        off, and enables the injector after the release (Design failures,
-       entries 35 and 38). startup and startup_mismatch are met: the 1 us and 100 us ramps settle in 6.51 and 3.35 us at tt, 5.63 and 3.26 us at slow and 5.96 and 3.23 us at fast, and the five slow samples in 3.18 to 3.31 us (CI). The injector's vbc pull-down added here cycles in 6 of the 90 linearity samples, which stop (entry 40).
+       entries 35 and 38). startup and startup_mismatch are met: the 1 us
+       and 100 us ramps settle in 6.54 and 3.35 us at tt, 5.66 and 3.26 us
+       at slow and 5.96 and 3.23 us at fast, and the five slow samples in
+       3.18 to 3.31 us (CI). The injector's vbc pull-down added here made
+       the release cycle in 6 of the 90 linearity samples; the release
+       detector now has hysteresis, and all 90 run through (entries 40
+       and 43).
      - startup at every corner on both ramps, startup_mismatch over 5
        samples at slow, and the change counts (CI); make crossings
    * - Q1
@@ -366,7 +374,7 @@ same form. Figures named CI are from the CI run of commit 878905c.
        corner, sample, supply order and crossing) and the changes of any
        shifter (at most 1, towards its input), and the project row
        startup_supply_order runs VDDD 50 us before and after VDD at slow
-       (5.77 and 4.28 us).
+       (5.80 and 4.32 us).
      - startup_changes_after_enable, startup_changes_max,
        startup_changes_wrong_way, startup_supply_order and its changes row
        (CI); the detector bench at the crossings, shifter_worst included

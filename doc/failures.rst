@@ -229,7 +229,7 @@ start-up transient held at 85 C settles at 546.97 mV, and all eight end
 points lie within 0.20 mV of the fit.
 
 19 Linearity start-up stopped at Q1 at slow
-==========================================
+===========================================
 
 The linearity bench now starts each sample with uic from a 10 ns ramp of
 VDD and the code lines, and holds its codes in the same transient. With
@@ -764,3 +764,19 @@ the default trtol of 7 and the 25 ns step limit over its knee window. The
 tests above ran the linearity decks to the end of the knee window (3 us)
 and the trim start and loop decks of the CI run of 2dc38de with the start-up
 cell replaced.
+
+44 CI time after the careful knee window
+========================================
+
+The CI run of commit 76c022f took 197.3 CPU minutes of benches, faults and
+core checks against 180, with the longest run 8.9 minutes. The function
+bench took 23.5 minutes against 23.3 in the run of 878905c (187.8 in all),
+so the two hosts ran at about the same speed. The linearity bench grew from
+45.1 to 57.1 minutes: all 90 samples now run to the end, where 6 stopped
+early before, and the knee window runs at trtol 7 with the 25 ns step limit
+of entry 43 instead of trtol 35 with none. The start-up bench took 48.8
+minutes against 45.8. Neither the knee window nor the start-up bench's
+options can be loosened without the stops of entries 37 and 43, and no
+sample, corner or condition is cut, so ci_time stands in the pending list
+with this figure. The run of f706b66, with the benches of 878905c, took
+170.4 minutes on a faster host.

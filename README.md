@@ -30,47 +30,47 @@ are schematics with junction areas and estimated wire loads, and the model's
 rows come from the Verilog-A model fitted to those blocks. Rows that are not
 met stand in [signoff/pending](signoff/pending).
 
-All figures are from the CI run of commit 878905c on 2026-12-24 (`.ci/run`
-on a clean clone, `signoff run signoff/okaref.toml`, verdict SIGNOFF OPEN;
+All figures are from the CI run of commit 76c022f on 2026-12-25 (`.ci/run`
+on a clean clone, `signoff run signoff/okaref.toml`, verdict SIGNOFF PASS;
 `signoff/okaref_core.toml`, SIGNOFF PASS), as printed by
 `python3 scripts/results.py build/signoff/okaref`. A range gives the lowest
 and highest value over the mismatch samples, with their count. The start-up
 rows give the 1 us and the 100 us ramp, and the supply-order rows VDDD 50 us
-before and after VDD. Six of the 90 linearity samples stop in the simulator
-where the start-up injector cycles (datasheet, Design failures entry 40), so
-dnl and inl give the 84 that ran and stand in the pending list. The run took
-187.8 CPU minutes with a longest run of 8.7 minutes, over CI's 180 CPU
-minutes (datasheet, section 11), which the pending list also holds.
+before and after VDD. All 90 linearity samples run through. The stretch rows
+dnl_stretch (5 of the 90 samples above 0.5 LSB) and glitch_impulse are missed
+and printed. The run took 197.3 CPU minutes with a longest run of 8.9
+minutes, over CI's 180 CPU minutes (datasheet, section 11), which the pending
+list holds with the stretch rows.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typical | ≤ 1 LSB | 0.0859 |  |  | met |
-| function | ≤ 1 LSB | 0.0859 | 0.0876 | 0.0885 | met |
-| full_scale | ≥ -2, ≤ 2 mV | -0.8374 to 1.149 (10) | -0.5454 to 1.031 (10) | -1.034 to 1.079 (10) | met |
-| full_scale_untrimmed | stretch mV | -4.615 to 6.444 (10) | -1.883 to 9.204 (10) | -6.327 to 4.704 (10) | printed |
-| drift | ≤ 80 ppm/C | 6.229 to 22.84 (10) | 7.761 to 24.14 (10) | 6.79 to 24.06 (10) | met |
-| supply_sensitivity | ≤ 1 mV | 0.0095 to 0.0277 (10) | 0.0055 to 0.0277 (10) | 0.0072 to 0.0283 (10) | met |
+| function_typical | ≤ 1 LSB | 0.0858 |  |  | met |
+| function | ≤ 1 LSB | 0.0858 | 0.0876 | 0.0885 | met |
+| full_scale | ≥ -2, ≤ 2 mV | -0.9257 to 0.3235 (10) | -0.5781 to 1.115 (10) | -0.9199 to 0.9904 (10) | met |
+| full_scale_untrimmed | stretch mV | -4.633 to 6.412 (10) | -1.899 to 9.171 (10) | -6.346 to 4.673 (10) | printed |
+| drift | ≤ 80 ppm/C | 6.225 to 22.21 (10) | 7.732 to 24.15 (10) | 6.662 to 25.95 (10) | met |
+| supply_sensitivity | ≤ 1 mV | 0.0091 to 0.0279 (10) | 0.0059 to 0.0279 (10) | 0.0076 to 0.0285 (10) | met |
 | supply_current | ≤ 1 mA | 0.6052 |  |  | met |
-| dnl | ≤ 1 LSB | 0.09969 to 0.5176 (26) | 0.09399 to 0.5485 (28) | 0.1057 to 0.495 (30) | listed, 6 of 90 samples stop |
-| inl | ≤ 3 LSB | 0.07968 to 0.3236 (26) | 0.07825 to 0.3238 (28) | 0.0822 to 0.3252 (30) | listed, 6 of 90 samples stop |
-| dnl_stretch | ≤ 0.5, stretch LSB | 0.09969 to 0.5176 (26) | 0.09399 to 0.5485 (28) | 0.1057 to 0.495 (30) | printed |
+| dnl | ≤ 1 LSB | 0.08349 to 0.5558 (30) | 0.09932 to 0.5778 (30) | 0.0889 to 0.5569 (30) | met |
+| inl | ≤ 3 LSB | 0.07745 to 0.3712 (30) | 0.08393 to 0.3704 (30) | 0.06963 to 0.3725 (30) | met |
+| dnl_stretch | ≤ 0.5, stretch LSB | 0.08349 to 0.5558 (30) | 0.09932 to 0.5778 (30) | 0.0889 to 0.5569 (30) | printed |
 | settling | ≤ 80 ns | 60.31 | 66.16 | 54.77 | met |
 | loop_phase_margin | ≥ 60 deg | 80.27 | 79.63 | 80.2 | met |
-| startup | ≤ 50 us | 6.511 / 3.352 | 5.631 / 3.259 | 5.964 / 3.233 | met |
-| model_full_scale | ≤ 1 mV | 0.0007957 | 0.006862 | 0.00662 | met |
-| sfdr | ≥ 60, stretch dBc | 74.27 to 76.88 (10) |  |  | printed |
+| startup | ≤ 50 us | 6.537 / 3.352 | 5.662 / 3.259 | 5.963 / 3.233 | met |
+| model_full_scale | ≤ 1 mV | 0.0009013 | 0.006848 | 0.00662 | met |
+| sfdr | ≥ 60, stretch dBc | 72.02 to 76.97 (10) |  |  | printed |
 | logic_bench | ≤ 0 | 0 |  |  | met |
 | logic_reset | ≤ 0 | 0 |  |  | met |
 | flow_violations | ≤ 0 | 0 |  |  | met |
 | flow_setup_slack | ≥ 0 ns | 19.27 |  |  | met |
 | flow_hold_slack | ≥ 0 ns | 0.2332 |  |  | met |
-| startup_mismatch | ≤ 50 us |  | 3.178 to 3.314 (5) |  | met |
+| startup_mismatch | ≤ 50 us |  | 3.181 to 3.314 (5) |  | met |
 | output_select_coupling | ≤ 1 fF | 0.333 | 0.333 | 0.333 | met |
 | output_coupling | ≤ 5 fF | 2.729 | 2.729 | 2.729 | met |
 | startup_changes_after_enable | ≤ 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | startup_changes_max | ≤ 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
 | startup_changes_wrong_way | ≤ 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| startup_supply_order | ≤ 50 us |  | 5.767 / 4.283 |  | met |
+| startup_supply_order | ≤ 50 us |  | 5.799 / 4.324 |  | met |
 | startup_supply_order_changes | ≤ 0 |  | 0 / 0 |  | met |
 | trim_ends | ≤ 0.3 mV | 0.0161 |  |  | met |
 | glitch_impulse | ≤ 50, stretch pV s | 304.9 | 353.9 | 267.4 | printed |
