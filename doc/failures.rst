@@ -775,8 +775,12 @@ so the two hosts ran at about the same speed. The linearity bench grew from
 45.1 to 57.1 minutes: all 90 samples now run to the end, where 6 stopped
 early before, and the knee window runs at trtol 7 with the 25 ns step limit
 of entry 43 instead of trtol 35 with none. The start-up bench took 48.8
-minutes against 45.8. Neither the knee window nor the start-up bench's
-options can be loosened without the stops of entries 37 and 43, and no
-sample, corner or condition is cut, so ci_time stands in the pending list
-with this figure. The run of f706b66, with the benches of 878905c, took
+minutes against 45.8. trtol 50 in the start-up bench was tried again with
+the hysteresis: the 1 us ramp runs and both supply orders at slow went
+through, but 3 of the 5 slow mismatch samples of the 100 us ramp stopped at
+Q1 at 78.7 us, at the enable (``signoff sim`` at slow on the working tree of
+48cfb7e), so the bench keeps the default trtol. Neither the knee window nor
+the start-up bench's options can be loosened without the stops of entries
+37 and 43, and no sample, corner or condition is cut, so ci_time stands in
+the pending list with this figure. The run of f706b66, with the benches of 878905c, took
 170.4 minutes on a faster host.
