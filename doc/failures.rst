@@ -686,9 +686,12 @@ again.
 Fix: the release detector now has hysteresis. Its load has a fifth segment,
 shorted while the injector runs and opened by the release, so det steps up
 by a quarter when the injector stops, and the injector comes back only if
-the replica current falls below about 0.6 of its final value. With it the
-four tt samples run through at the bench's options; slow samples 3 and 17
-still stopped at the first release (entry 43).
+the replica current falls below about 0.6 of its final value. With the
+segment switched straight from the inverted injector gate, the four tt
+samples ran through at the bench's options, but slow samples 3 and 17
+still stopped at the first release. The segment's switch now lags the gate
+by about 30 ns (entry 43), and all 90 samples run through in the CI run of
+commit 76c022f.
 
 41 A clocked start that stopped on a placeholder return
 =======================================================
