@@ -98,6 +98,14 @@ Q2 runs at a VBE of about 0.54 V at 85 C, below the 0.65 V stated as the
 lower end of the npn13G2 card's range, whose forward Gummel data start at
 0.3 V.
 
+The supply_sensitivity row (section 4) is static: the trim bench sweeps VDD
+at DC from 3.0 to 3.6 V. The unit sources are PMOS devices with their sources
+on VDD and their gates on vbp, which the error amplifier drives against
+ground, so only the reference loop takes a change of VDD out of them, and it
+does so only well inside its bandwidth (crossover 158 kHz at tt, section 5);
+ripple near and above the crossover reaches outp and outn nearly
+unattenuated, so VDD must be quiet or filtered there.
+
 .. list-table::
    :header-rows: 1
 
@@ -201,7 +209,7 @@ met.
      - 30
      - transistors, schematic blocks with the extracted core
      - met
-   * - supply_sensitivity
+   * - supply_sensitivity (static VDD)
      - ≤ 1
      - 0.0059
      - 0.01885

@@ -205,6 +205,13 @@ was repeated. The following table lists each failing case in the same form.
      - A record run outside CI at both ends of both trims (make
        linearity-ends), given in the datasheet.
      - the record run
+   * - L8
+     - supply_sensitivity is a DC figure, but VDD ripple near the loop's
+       crossover reaches outp and outn.
+     - minor
+     - The datasheet's operating conditions say so, and the results tables
+       mark the row static.
+     - datasheet, section 3; tests/test_results.py
 
 4 Review of the layout plan
 ===========================

@@ -28,6 +28,11 @@ LINE = re.compile(r"^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$")
 LOGS = ("run.log", "command.log", "post.log")
 TYPICAL = "tt"
 
+# Conditions printed beside a row's name where the name alone would mislead.
+# supply_sensitivity is a DC sweep of VDD; the reference loop rejects VDD
+# ripple only well inside its bandwidth (datasheet, section 3).
+CONDITIONS = {"supply_sensitivity": "static VDD"}
+
 
 class ResultsError(RuntimeError):
     pass
@@ -107,6 +112,12 @@ def runs(spec_root, spec, corner, ramps=None):
     return found
 
 
+def label(spec):
+    """The row's name, with its condition where it has one."""
+    condition = CONDITIONS.get(spec["name"])
+    return f"{spec['name']} ({condition})" if condition else spec["name"]
+
+
 def bench_ran(run, spec):
     return (run / "spec" / spec["figure"].split(".")[0]).is_dir()
 
@@ -168,7 +179,7 @@ def corner_table(run, status, corner_names, specs):
                     continue
                 found = [v for v in runs(run / "spec", spec, corner) if v is not None]
                 cells.append(text(found, "samples" in spec))
-        lines.append(f"| {spec['name']} | {limit_text(spec)} | " + " | ".join(cells)
+        lines.append(f"| {label(spec)} | {limit_text(spec)} | " + " | ".join(cells)
                      + f" | {status.get(spec['name'], 'printed only')} |")
     return lines
 
@@ -229,7 +240,7 @@ def summary_table(run, status, corner_names, specs):
     rows = [SUMMARY_HEADER]
     for spec in specs:
         low, typical, high, count = summary(run, spec, corner_names)
-        rows.append([spec["name"], limit_rst(spec), low, typical, high, spec.get("unit", ""),
+        rows.append([label(spec), limit_rst(spec), low, typical, high, spec.get("unit", ""),
                      count, source(spec), status.get(spec["name"], "printed only")])
     for row in rows:
         lines.append(f"   * - {row[0]}")

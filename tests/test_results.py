@@ -182,6 +182,14 @@ def test_corner_table(capsys):
     assert "| function | <= 1 LSB | not built | not built | not built | open |" in lines
 
 
+def test_supply_row_names_its_static_condition(capsys):
+    assert "supply_sensitivity (static VDD)" in summary_rows(capsys, CASE)
+    results.main(["results.py", str(CASE)])
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("| supply_sensitivity (static VDD) | <= 1 mV |") for line in lines)
+    assert not any(line.startswith("| supply_sensitivity |") for line in lines)
+
+
 def test_sampled_row_without_corners_runs_at_tt_alone():
     names = ["tt", "slow", "fast"]
     assert results.row_corners({"samples": 10}, names) == ["tt"]

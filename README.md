@@ -49,7 +49,7 @@ list holds with the stretch rows.
 | full_scale | ≥ -2, ≤ 2 mV | -0.9257 to 0.3235 (10) | -0.5781 to 1.115 (10) | -0.9199 to 0.9904 (10) | met |
 | full_scale_untrimmed | stretch mV | -4.633 to 6.412 (10) | -1.899 to 9.171 (10) | -6.346 to 4.673 (10) | printed |
 | drift | ≤ 80 ppm/C | 6.225 to 22.21 (10) | 7.732 to 24.15 (10) | 6.662 to 25.95 (10) | met |
-| supply_sensitivity | ≤ 1 mV | 0.0091 to 0.0279 (10) | 0.0059 to 0.0279 (10) | 0.0076 to 0.0285 (10) | met |
+| supply_sensitivity (static VDD) | ≤ 1 mV | 0.0091 to 0.0279 (10) | 0.0059 to 0.0279 (10) | 0.0076 to 0.0285 (10) | met |
 | supply_current | ≤ 1 mA | 0.6052 |  |  | met |
 | dnl | ≤ 1 LSB | 0.08349 to 0.5558 (30) | 0.09932 to 0.5778 (30) | 0.0889 to 0.5569 (30) | met |
 | inl | ≤ 3 LSB | 0.07745 to 0.3712 (30) | 0.08393 to 0.3704 (30) | 0.06963 to 0.3725 (30) | met |
