@@ -28,9 +28,8 @@ LINE = re.compile(r"^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$")
 LOGS = ("run.log", "command.log", "post.log")
 TYPICAL = "tt"
 
-# Conditions printed beside a row's name where the name alone would mislead.
-# supply_sensitivity is a DC sweep of VDD; the reference loop rejects VDD
-# ripple only well inside its bandwidth (datasheet, section 3).
+# Conditions printed beside a row's name where the name alone would mislead;
+# the datasheet's operating conditions (section 3) give the reason for each.
 CONDITIONS = {"supply_sensitivity": "static VDD"}
 
 
