@@ -787,3 +787,11 @@ the start-up bench's options can be loosened without the stops of entries
 37 and 43, and no sample, corner or condition is cut, so ci_time stands in
 the pending list with this figure. The run of f706b66, with the benches of 878905c, took
 170.4 minutes on a faster host.
+
+The CI run of commit 771fe11, whose change against 76c022f is documents
+only, took 283.0 CPU minutes (benches 260.1, faults 15.9, core checks 7.0),
+and its longest run, the function bench at fast, took 12.96 minutes against
+12. Cause: the host, on which every bench took about 1.5 times as long
+(function 34.8 minutes against 23.5, linearity 88.2 against 57.1, trim 32.2
+against 21.2). No bench was changed for it, so both the total and the
+longest run stand in the ci_time row of the pending list.
