@@ -791,7 +791,9 @@ the pending list with this figure. The run of f706b66, with the benches of 87890
 The CI run of commit 771fe11, whose change against 76c022f is documents
 only, took 283.0 CPU minutes (benches 260.1, faults 15.9, core checks 7.0),
 and its longest run, the function bench at fast, took 12.96 minutes against
-12. Cause: the host, on which every bench took about 1.5 times as long
+12. Cause: the host's speed, since every bench took about 1.5 times as long
 (function 34.8 minutes against 23.5, linearity 88.2 against 57.1, trim 32.2
-against 21.2). No bench was changed for it, so both the total and the
-longest run stand in the ci_time row of the pending list.
+against 21.2); the run of c95fc51 on the same machine an hour later took
+187.8 (benches 163.6, faults 15.6, core checks 8.6), its longest run 7.66
+minutes. No bench was changed for it, so the total stands in the ci_time row
+of the pending list with both runs.
